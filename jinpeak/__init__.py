@@ -1,0 +1,1 @@
+"""Jinpeak channel: measurement helpers and behavioural model."""

@@ -1,0 +1,194 @@
+// Jinpeak channel controller
+
+`timescale 1ns / 1ps
+
+module jp_ctrl #(
+    parameter int RESTORE_CYCLES = 200,
+    parameter int WAKE_MIN = 400,
+    parameter int BLANK_CYCLES = 3,
+    parameter int HIGH_CYCLES = 2,
+    parameter int REFRESH_CYCLES = 200,
+    parameter int RESET_CYCLES = 10,
+    parameter int SETTLE_CYCLES = 80,
+    parameter int VALID_DELAY = 2,
+    parameter int HOLD_MAX = 200
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic [7:0] hold_cycles,
+    input  logic [9:0] wake_cycles,
+    input  logic       peak,
+    output logic       pd,
+    output logic       restore,
+    output logic       gate,
+    output logic       hold,
+    output logic       reset,
+    output logic       valid
+);
+
+    localparam int HOLD_MIN = VALID_DELAY + 2;
+
+    typedef enum logic [2:0] {
+        OFF    = 3'd0,
+        WAKE   = 3'd1,
+        RESET  = 3'd2,
+        TRACK  = 3'd3,
+        CLOSED = 3'd4,
+        HOLD   = 3'd5
+    } state_t;
+
+    state_t state;
+    logic [9:0] count;
+    logic [6:0] since_peak;
+    logic [1:0] enable_sync;
+    logic [1:0] peak_sync;
+    logic [1:0] high_count;
+    logic armed;
+    logic fallen;
+    logic gclk;
+
+    // Stop the clock in OFF; a rising ENABLE reopens it before the synchroniser sees it
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .GCLK(gclk),
+        .GATE(enable | (state != OFF)),
+        .CLK (clk)
+    );
+
+    // Clamp the programmed lengths
+    logic [9:0] wake_length;
+    logic [7:0] hold_length;
+
+    always_comb begin
+        wake_length = (wake_cycles < WAKE_MIN) ? 10'(WAKE_MIN) : wake_cycles;
+        if (hold_cycles > HOLD_MAX)
+            hold_length = 8'(HOLD_MAX);
+        else if (hold_cycles < HOLD_MIN)
+            hold_length = 8'(HOLD_MIN);
+        else
+            hold_length = hold_cycles;
+    end
+
+    // Synchronise the asynchronous inputs
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable_sync <= 2'b00;
+            peak_sync <= 2'b11;
+        end else begin
+            enable_sync <= {enable_sync[0], enable};
+            peak_sync <= {peak_sync[0], peak};
+        end
+    end
+
+    wire enabled = enable_sync[1];
+    wire peak_high = peak_sync[1];
+
+    // Sequence the channel
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= OFF;
+            count <= '0;
+            since_peak <= '1;
+            high_count <= '0;
+            armed <= 1'b0;
+            fallen <= 1'b0;
+        end else if (!enabled) begin
+            state <= OFF;
+            count <= '0;
+            since_peak <= '1;
+            high_count <= '0;
+            armed <= 1'b0;
+            fallen <= 1'b0;
+        end else begin
+            if (since_peak != '1)
+                since_peak <= since_peak + 7'd1;
+
+            case (state)
+                OFF: begin
+                    state <= WAKE;
+                    count <= '0;
+                end
+
+                WAKE: begin
+                    count <= count + 10'd1;
+                    if (count + 10'd1 >= wake_length) begin
+                        state <= RESET;
+                        count <= '0;
+                    end
+                end
+
+                // End the reset only once the baseline after a peak has settled
+                RESET: begin
+                    count <= count + 10'd1;
+                    if (count + 10'd1 >= RESET_CYCLES && since_peak >= SETTLE_CYCLES) begin
+                        state <= TRACK;
+                        count <= '0;
+                        high_count <= '0;
+                        armed <= 1'b0;
+                        fallen <= 1'b0;
+                    end
+                end
+
+                // Ignore PEAK while the blanking runs, then look for a fall and a rise.
+                // A PEAK already low when the blanking ends is a pulse in progress, so it counts as the fall.
+                TRACK: begin
+                    count <= count + 10'd1;
+                    if (count >= BLANK_CYCLES) begin
+                        if (fallen) begin
+                            if (peak_high) begin
+                                state <= CLOSED;
+                                since_peak <= '0;
+                            end
+                        end else if (!peak_high && (armed || count == BLANK_CYCLES)) begin
+                            fallen <= 1'b1;
+                        end else if (peak_high && !armed) begin
+                            high_count <= high_count + 2'd1;
+                            if (high_count + 2'd1 >= HIGH_CYCLES)
+                                armed <= 1'b1;
+                        end
+                    end
+                    if (!fallen && count + 10'd1 >= REFRESH_CYCLES &&
+                        !(count >= BLANK_CYCLES && !peak_high)) begin
+                        state <= RESET;
+                        count <= '0;
+                    end
+                end
+
+                CLOSED: begin
+                    state <= HOLD;
+                    count <= '0;
+                end
+
+                HOLD: begin
+                    count <= count + 10'd1;
+                    if (count + 10'd1 >= 10'(hold_length)) begin
+                        state <= RESET;
+                        count <= '0;
+                    end
+                end
+
+                default: state <= OFF;
+            endcase
+        end
+    end
+
+    // Drive the analog controls from the state
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd <= 1'b1;
+            restore <= 1'b0;
+            gate <= 1'b0;
+            hold <= 1'b0;
+            reset <= 1'b0;
+            valid <= 1'b0;
+        end else begin
+            pd <= (state == OFF) || !enabled;
+            restore <= enabled && state == WAKE && count < RESTORE_CYCLES;
+            gate <= enabled && state == TRACK && !(fallen && count >= BLANK_CYCLES && peak_high);
+            hold <= enabled && state == HOLD;
+            reset <= enabled && state == RESET;
+            valid <= enabled && state == HOLD && count >= VALID_DELAY;
+        end
+    end
+
+endmodule
