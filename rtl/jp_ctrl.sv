@@ -6,7 +6,6 @@ module jp_ctrl #(
     parameter int RESTORE_CYCLES = 200,
     parameter int WAKE_MIN = 400,
     parameter int BLANK_CYCLES = 3,
-    parameter int HIGH_CYCLES = 2,
     parameter int REFRESH_CYCLES = 200,
     parameter int RESET_CYCLES = 10,
     parameter int SETTLE_CYCLES = 80,
@@ -43,8 +42,6 @@ module jp_ctrl #(
     logic [6:0] since_peak;
     logic [1:0] enable_sync;
     logic [1:0] peak_sync;
-    logic [1:0] high_count;
-    logic armed;
     logic fallen;
     logic gclk;
 
@@ -89,15 +86,11 @@ module jp_ctrl #(
             state <= OFF;
             count <= '0;
             since_peak <= '1;
-            high_count <= '0;
-            armed <= 1'b0;
             fallen <= 1'b0;
         end else if (!enabled) begin
             state <= OFF;
             count <= '0;
             since_peak <= '1;
-            high_count <= '0;
-            armed <= 1'b0;
             fallen <= 1'b0;
         end else begin
             if (since_peak != '1)
@@ -123,32 +116,24 @@ module jp_ctrl #(
                     if (count + 10'd1 >= RESET_CYCLES && since_peak >= SETTLE_CYCLES) begin
                         state <= TRACK;
                         count <= '0;
-                        high_count <= '0;
-                        armed <= 1'b0;
                         fallen <= 1'b0;
                     end
                 end
 
-                // Ignore PEAK while the blanking runs, then look for a fall and a rise.
-                // A PEAK already low when the blanking ends is a pulse in progress, so it counts as the fall.
+                // Ignore PEAK while the blanking flushes the synchroniser. PEAK senses the
+                // sink gate, so any low after that is real conduction, also one that began
+                // during a reset and is still running when the blanking ends.
                 TRACK: begin
                     count <= count + 10'd1;
                     if (count >= BLANK_CYCLES) begin
-                        if (fallen) begin
-                            if (peak_high) begin
-                                state <= CLOSED;
-                                since_peak <= '0;
-                            end
-                        end else if (!peak_high && (armed || count == BLANK_CYCLES)) begin
+                        if (!peak_high)
                             fallen <= 1'b1;
-                        end else if (peak_high && !armed) begin
-                            high_count <= high_count + 2'd1;
-                            if (high_count + 2'd1 >= HIGH_CYCLES)
-                                armed <= 1'b1;
+                        else if (fallen) begin
+                            state <= CLOSED;
+                            since_peak <= '0;
                         end
                     end
-                    if (!fallen && count + 10'd1 >= REFRESH_CYCLES &&
-                        !(count >= BLANK_CYCLES && !peak_high)) begin
+                    if (!fallen && peak_high && count + 10'd1 >= REFRESH_CYCLES) begin
                         state <= RESET;
                         count <= '0;
                     end
