@@ -9,7 +9,7 @@ module jp_ctrl #(
     parameter int REFRESH_CYCLES = 200,
     parameter int RESET_CYCLES = 10,
     parameter int SETTLE_CYCLES = 80,
-    parameter int VALID_DELAY = 2,
+    parameter int VALID_DELAY = 3,
     parameter int HOLD_MAX = 200
 ) (
     input  logic       clk,

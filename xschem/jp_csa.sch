@@ -64,12 +64,12 @@ C {devices/lab_pin.sym} 1180 260 0 0 {name=l38 lab=IB}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l39 lab=VCN}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l40 lab=VDDA}
 T {5 uA for the cascode bias} 1260 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=Mncd L=4.8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=Mncd L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l41 lab=VCN}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l42 lab=VCN}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l43 lab=VSSA}
 C {devices/lab_pin.sym} 1620 260 0 1 {name=l44 lab=VSSA}
-T {L=4.8 sets VCN: the sink keeps about 0.27 V at ss, and enough for its output resistance at ff} 1660 300 0 0 0.2 0.2 {}
+T {L=4 sets VCN: A can fall to 0.4 V at ss with the sink cascode saturated, and the sink keeps 0.25 V} 1660 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=Mncpd L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l45 lab=VCN}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l46 lab=PD}
@@ -171,14 +171,14 @@ C {devices/lab_pin.sym} 1620 1010 0 1 {name=l107 lab=VDDA}
 C {devices/lab_pin.sym} 1580 1040 0 0 {name=l108 lab=INR}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l109 lab=INR}
 C {devices/lab_pin.sym} 1620 1040 0 1 {name=l110 lab=VDDA}
-T {diode near the input level, its current follows IN/RRD} 1660 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1040 0 0 {name=Rrd W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
+T {diode near the input level, its current follows IN less one NMOS VGS over RRD} 1660 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1040 0 0 {name=Rrd W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1010 0 1 {name=l111 lab=INR}
 C {devices/lab_pin.sym} 2000 1070 0 1 {name=l112 lab=RB}
 C {devices/lab_pin.sym} 1980 1040 0 0 {name=l113 lab=VSSA}
-T {280 kOhm, matched to RLS: the shift tracks IN, so A stays in its window at every corner} 2060 1080 0 0 0.2 0.2 {}
+T {200 kOhm, matched to RLS: sets the shift at ff, where A is closest to the top of its window} 2060 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Mrdsw L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l114 lab=RB}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l114 lab=RD}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l115 lab=PDB}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l116 lab=VSSA}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l117 lab=VSSA}
@@ -193,7 +193,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=Rls W=0.35 L=95 model=res_hi
 C {devices/lab_pin.sym} 800 1270 0 1 {name=l122 lab=S}
 C {devices/lab_pin.sym} 800 1330 0 1 {name=l123 lab=A}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l124 lab=VSSA}
-T {96 kOhm: S sits about 0.11 IN above A} 860 1340 0 0 0.2 0.2 {}
+T {96 kOhm: S sits 0.06 V above A at ss and 0.15 V at ff} 860 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=Mfb L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 1 {name=l125 lab=S}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l126 lab=V_FB}
@@ -234,6 +234,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1560 0 0 {name=Cgr model=cap_mim_m3_1 W=7
 C {devices/lab_pin.sym} 1200 1530 0 1 {name=l149 lab=GR}
 C {devices/lab_pin.sym} 1200 1590 0 1 {name=l150 lab=VSSA}
 T {ramp capacitor of the restore release} 1260 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1560 0 0 {name=Mrdn L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l151 lab=RB}
+C {devices/lab_pin.sym} 1580 1560 0 0 {name=l152 lab=RB}
+C {devices/lab_pin.sym} 1620 1590 0 1 {name=l153 lab=RD}
+C {devices/lab_pin.sym} 1620 1560 0 1 {name=l154 lab=VSSA}
+T {takes a VGS off the shift: cold and slow, where the input VGS is large, A sits higher} 1660 1600 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=IN}

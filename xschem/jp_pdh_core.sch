@@ -388,7 +388,7 @@ C {sky130_fd_pr/res_high_po.sym} 1000 3200 0 0 {name=ROFF W=2.85 L=1.35 model=re
 C {devices/lab_pin.sym} 1000 3170 0 1 {name=l250 lab=CSA}
 C {devices/lab_pin.sym} 1000 3230 0 1 {name=l251 lab=SA2}
 C {devices/lab_pin.sym} 980 3200 0 0 {name=l252 lab=VSSA}
-T {built-in offset, arming threshold near 7 mV} 1040 3240 0 0 0.2 0.2 {}
+T {300 Ohm, built-in offset of 6 mV at 20 uA} 1040 3240 0 0 0.2 0.2 {}
 T {Stage B} 160 3590 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3700 0 0 {name=MB1 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 3730 0 1 {name=l253 lab=N1}
