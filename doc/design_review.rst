@@ -65,3 +65,43 @@ First review
      - medium
      - The controller never waits fewer than WAKE_MIN clocks.
      - function bench runs with WAKE_CYCLES of 0. The logic bench is not built yet.
+
+Second review
+-------------
+
+These cases were found later by reading the plan and the specification, and each was then run on the block it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a long power-down V_FB had collapsed, and only the 100 pA replica current restored it, which takes about 200 us. Node A then sagged after RESTORE ended and a 20 fC pulse could reach A's floor at ss.
+     - high
+     - V_FB is held at VSSA in power-down and its replica is restored within about 1 us of the release, before RESTORE ends.
+     - startup bench, which holds V_FB to a window from an independent .op. Node A and a 20 fC pulse 200 us after wake-up are not checked yet (listed in signoff/pending).
+   * - S2
+     - A pulse that began during a refresh reset left PEAK low through the blanking, so the controller never saw PEAK high before the fall and lost the pulse, and CH stayed low for the next pulses.
+     - high
+     - PEAK senses the sink gate and the blanking flushes the synchroniser, so after the blanking any low PEAK is a real conduction and is taken as the fall. This replaces the rule that PEAK must first be high for two clocks, which lost the same pulse when it began just before track.
+     - a scratch Icarus run of a pulse arriving 0.1 us into a refresh (gate closed 140 ns after the end of PEAK). The sweep of arrival times in the logic and function benches is not built yet (listed).
+   * - S3
+     - The track phase margin was taken at a leakage-level sink current, where the loop hardly conducts, while a 20 fC pulse drives about 2 uA through the sink.
+     - high
+     - The sink is driven in current mode through a diode-connected NMOS and mirrors one third of the amplifier's output current, which keeps the crossover at 1.3 to 2.8 MHz over the sink current range.
+     - pdh_loop bench, in track with 30 nA, 300 nA and 3 uA forced into CH, and in hold
+   * - S4
+     - A 0.5 fC pulse at ss could stay below an arming threshold of up to 11 mV, and the linearity bench would not notice.
+     - medium
+     - The threshold is set near 6 mV by an offset resistor in stage A, with a spread of about 0.6 mV.
+     - linearity bench fails when PEAK does not fall at any charge, 0.5 fC included; pdh_error fails any sample whose threshold lies outside 3 to 9 mV
+   * - S5
+     - VALID rose on the same clock as HOLD, while OUT still slewed from the old baseline to the held peak.
+     - medium
+     - VALID rises three clocks (150 ns) after HOLD, and HOLD_CYCLES is clamped to at least five clocks.
+     - function bench, which reads OUT at the rise of VALID and prints how far it moves before VALID ends

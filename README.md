@@ -1,0 +1,74 @@
+# Jinpeak
+
+Jinpeak is one readout channel of a germanium strip-detector spectroscopy chip, built as a SKY130 hard macro. It integrates the charge of one strip in a charge-sensitive amplifier, shapes it into a CR-RC^4 semi-gaussian pulse of 1 us peaking time, and holds the pulse's peak on a MIM capacitor in a Kruiskamp-Leenaerts peak detect and hold, where the chip's ADC samples it. A SystemVerilog controller sequences track, hold and reset from the peak flag and powers the channel down between acquisitions.
+
+```
+              C_D            SK1               SK2
+ IN ──►[ jp_csa ]──► B ──||──┬──►[ K1, 2 poles ]──►[ K2, 2 poles ]──► shaped ──►[ jp_pdh_core + CH ]──► OUT ──► ADC (2 pF)
+   5 pF detector             R_D to V_BL                                              │ PEAK      ▲ GATE HOLD RESET
+ IREF ──►[ jp_bias + start-up ]──► IB_*, V_BL, V_FB                                   ▼           │
+ CLK, RST_N, ENABLE, HOLD_CYCLES, WAKE_CYCLES ──►[ jp_ctrl ]──► PD, RESTORE, GATE, HOLD, RESET, VALID
+```
+
+A positive input charge steps the amplifier output B down by Q/Cf. The CR differentiator and both Sallen-Key stages do not invert, so the shaper output falls from its baseline V_BL (0.80 V), and OUT holds its minimum. The gain is 25 mV/fC at the typical corner, and 20 fC is full scale.
+
+RESULTS_TABLE
+
+## Commands
+
+You need the tools on this machine's PATH (ngspice, xschem, Icarus Verilog), the sky130A kit under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command.
+
+```
+make          # netlists the leaf cells, compiles the controller and runs the function bench at typical
+make check    # the unit tests, then `signoff run` on every configuration in signoff/, as CI does
+```
+
+`make` prints, among the bench's own lines, the held output at 10 fC (`function: held ... V from a baseline of ... V`) and the gain (`gain_mv_fc`). `CORNER=ss_1v62_m20C make` runs it at another corner.
+
+Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints at the end of its run.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
+| VDDD, VSSD | supply | controller supply, at the same voltage as VDDA |
+| IN | input | detector strip, positive charge |
+| IREF | input | 10 uA reference current, pushed into the pin |
+| OUT | output | held peak, V_BL minus 25 mV/fC times the charge, into the ADC's 2 pF |
+| CLK | input | 20 MHz controller clock |
+| RST_N | input | asynchronous reset, active low; the channel leaves it powered down |
+| ENABLE | input | high to wake the channel and acquire, low to power it down |
+| HOLD_CYCLES[7:0] | input | hold time in clocks, clamped to 5 to 200 (10 us) |
+| WAKE_CYCLES[9:0] | input | wake-up time in clocks, never less than 400 (20 us) |
+| VALID | output | high while OUT holds a settled peak |
+
+## Operation
+
+After RST_N the controller sits in OFF with PD asserted and its own clock stopped by the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1). A rising ENABLE reopens the clock, releases PD and raises RESTORE for 10 us, which brings the amplifier input back to its operating point. After the wake-up time the controller resets the hold capacitor to the shaper output and opens the gate (TRACK).
+
+In TRACK the controller ignores PEAK for three clocks, which flushes the PEAK synchroniser. After that a low PEAK means that the peak detector's sink conducts, and the following rise marks the peak. The gate closes within three clocks of that rise, HOLD is asserted for HOLD_CYCLES, and VALID rises three clocks after HOLD, when OUT has settled to within 1 mV. A reset follows, which ends no earlier than 4 us after the peak so that the hold capacitor samples a settled baseline. A track that lasts 10 us without a pulse is refreshed by a 0.5 us reset. ENABLE low returns the channel to OFF from any state.
+
+| Controller parameter | Value | Reason |
+|---|---|---|
+| RESTORE_CYCLES | 200 (10 us) | time for the amplifier input to return from its power-down level |
+| WAKE_MIN | 400 (20 us) | least wake-up time, above the slowest wakeup figure |
+| BLANK_CYCLES | 3 | flushes the two-flop PEAK synchroniser after entering track |
+| VALID_DELAY | 3 (150 ns) | OUT settles to 1 mV in at most 102 ns after HOLD (pdh_error bench) |
+| REFRESH_CYCLES, RESET_CYCLES | 200, 10 | refresh after 10 us of idle track with a 0.5 us reset |
+| SETTLE_CYCLES | 80 (4 us) | least time from a peak to the end of the following reset |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells jp_csa, jp_ota, jp_bias and jp_pdh_core, with symbols |
+| spice/ | levels above the leaves: jp_shaper, jp_channel, and jp_ctrl_io (the controller under d_cosim with its kit buffers) |
+| rtl/ | the controller jp_ctrl |
+| benches/ | one ngspice deck per bench of the specification's rows |
+| jinpeak/ | the linearity measurement used by the linearity bench |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of the measurement code, and planted faults |
+| doc/ | the design review table and the design failures met |
+
+The leaf schematics were first placed from device lists by throwaway scripts and have been edited as schematics since.
