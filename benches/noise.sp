@@ -26,6 +26,15 @@ cadc out 0 2p
 .control
 set num_threads=1
 
+* Output noise integrated over the shaper's band
+* More Newton iterations let the channel converge without gmin stepping, which
+* fails here and would leave a transient operating point.
+option itl1=1000
+noise v(xch.shaped) iq dec 20 100 200Meg
+let noise_uv = onoise_total*1e6
+echo "noise: $&noise_uv uV rms at the shaper output"
+set noise_uv = $&noise_uv
+
 * Operating point: V_BL and the shaper output at the baseline
 op
 let v_bl = v(xch.v_bl)
@@ -34,12 +43,6 @@ if (abs(v_bl - 0.8) > 20m) | (abs(shaped_dc - v_bl) > 20m)
   echo "noise: operating point off its baseline, V_BL $&v_bl V, shaper $&shaped_dc V"
   quit 1
 end
-
-* Output noise integrated over the shaper's band
-noise v(xch.shaped) iq dec 20 100 200Meg
-let noise_uv = onoise_total*1e6
-echo "noise: $&noise_uv uV rms at the shaper output"
-set noise_uv = $&noise_uv
 
 * Signal per electron from a 1 fC pulse
 save v(xch.shaped)

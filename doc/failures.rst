@@ -27,3 +27,30 @@ V_BL noise in the channel
 -------------------------
 
 The first channel noise run gave 1038 e rms at tt, against 450 e. Nearly all of it was the noise of the bias block's V_BL loop, which reaches the shaper output unfiltered, because the Sallen-Key gain dividers and R_D return to V_BL and the shaper passes V_BL at unity gain from DC up to its own bandwidth.
+
+The V_BL reference now reaches the buffer through an 8 MOhm res_high_po and a 2.5 pF MIM (corner at 8 kHz), with a switch that bypasses the filter for about 6 us after power-up or PD release so that wake-up stays short. The reference devices were lengthened against 1/f noise, and the buffer's extra noise path was removed. The bias block's noise at the shaper output fell from 3.96 mV to about 0.48 mV rms (noise bench, schematic, tt).
+
+Noise figure from a transient operating point
+---------------------------------------------
+
+After the V_BL fix the noise bench printed 194 e at tt, but ngspice had not found the operating point of the noise analysis and had fallen back to a transient one, which left the filter and the amplifier input at other levels. With more Newton iterations the channel converges directly, and the figure is 416 e. Every bench with a post script now fails when its run log shows a transient operating point, and the noise bench gives the analysis 1000 iterations.
+
+Peak detector compensation
+--------------------------
+
+A series 150 kOhm and 2.2 pF lead network at the sink gate gave phase margin at 30 nA, but it had to charge before the sink conducted, so the arming threshold read 14 mV on a 5 mV/us ramp and the sink kept draining CH after the peak. The sink is now driven in current mode through a diode-connected NMOS and mirrors one third of the amplifier's output current. A ratio of one quarter made tracking slow (+6 mV error at 18 fC), and one half dropped the margin at 30 nA to 42 degrees.
+
+Peak detector track entry
+-------------------------
+
+The amplifier output was still at the OUT level from reset when it joined the sink gate, so the sink pulsed, PEAK glitched and the gate closed before the pulse (the failure of review finding R1 in another form). A 20 ns RC delay now discharges the output and holds the sink gate at VSSA before the two are joined. The unused stage A input also floated while the tail served stage B and kicked INP by about -160 mV when the gate reopened. INN is now tied to OUT whenever the gate is not open.
+
+Peak detector offset and leakage
+--------------------------------
+
+With the load diode at 0.83 V, stage A's output device was near triode at OUT = 0.36 V, so the hold offset drifted from the track offset and the held peak erred by +10.5 mV at ff, 85 C. A lower-Vgs NMOS load (64/4) fixed it. Power-down leakage was 0.79 uA at ff, 1.98 V, 85 C from short-channel logic and lvt steering switches, and an lvt pull-up on the comparator node leaked more than the comparator's 30 nA load, so PEAK never fell at ff, 85 C. The logic now uses L = 0.5 um, the steering switches are 40/1 and off in power-down, and the pull-ups are standard-Vt. Reset-switch injection of about +3 mV was cut by smaller switches. One of 30 samples had a 9.07 mV threshold at ss, 85 C, so the offset resistor went from 347 to 300 Ohm.
+
+Charge amplifier gain, headroom and noise
+-----------------------------------------
+
+The first charge amplifier used standard-Vt PMOS, whose |Vgs| of 1.2 V at 10 uA put IN and the mirrors far too low, so the input, cascode and mirrors became lvt. Its open-loop gain was then 43 dB, because the short lvt input has an output resistance of about 6 kOhm and the sink sat in triode. A gain-boosted PMOS cascode and a wider, longer sink brought it to 79 dB at tt. A fixed level shift could not keep node A in its window at every corner, so the shift current was made proportional to IN. The feedback-MOS replica first ran at 14 times its intended current through the narrow-width effect, until it was built as 20 separate devices of the feedback MOS's own width. Power-down current was 25 uA at ff, from the native class-AB output of the V_BL buffer and a forward-biased well, until a stack switch was added. The sink mirror multiplied the bias chain's noise by its ratio of 17.5, which an RC filter on the sink gate, bypassed during RESTORE, removed.

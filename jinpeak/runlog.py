@@ -1,0 +1,33 @@
+"""Run-log checks shared by the benches"""
+
+import sys
+
+FALLBACK = "Transient op started"
+
+
+def check_operating_points(path):
+    """Fail when ngspice fell back to a transient operating point, or the log is empty."""
+    with open(path) as handle:
+        text = handle.read()
+    if not text.strip():
+        raise ValueError(f"{path}: empty run log")
+    count = text.count(FALLBACK)
+    if count:
+        raise ValueError(f"{path}: {count} operating point(s) fell back to a transient one")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m jinpeak.runlog RUN_LOG", file=sys.stderr)
+        return 2
+    try:
+        check_operating_points(argv[1])
+    except (OSError, ValueError) as error:
+        print(f"runlog: {error}")
+        return 1
+    print("runlog: every operating point converged without the transient fallback")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
