@@ -54,3 +54,13 @@ Charge amplifier gain, headroom and noise
 -----------------------------------------
 
 The first charge amplifier used standard-Vt PMOS, whose |Vgs| of 1.2 V at 10 uA put IN and the mirrors far too low, so the input, cascode and mirrors became lvt. Its open-loop gain was then 43 dB, because the short lvt input has an output resistance of about 6 kOhm and the sink sat in triode. A gain-boosted PMOS cascode and a wider, longer sink brought it to 79 dB at tt. A fixed level shift could not keep node A in its window at every corner, so the shift current was made proportional to IN. The feedback-MOS replica first ran at 14 times its intended current through the narrow-width effect, until it was built as 20 separate devices of the feedback MOS's own width. Power-down current was 25 uA at ff, from the native class-AB output of the V_BL buffer and a forward-biased well, until a stack switch was added. The sink mirror multiplied the bias chain's noise by its ratio of 17.5, which an RC filter on the sink gate, bypassed during RESTORE, removed.
+
+Charge amplifier headroom at ss
+-------------------------------
+
+At ss node A sat at 0.838 V and fell 0.466 V at 20 fC to 0.372 V, so the sink cascode left saturation and the held peak's INL was -1.66 % (linearity bench, schematic, ss). A swung more than B because the native NMOS follower's gain was only 0.83 from body effect. The follower is now an lvt PMOS in its own well with its body on B (gain about 0.97), and a diode in the level-shift path makes the shift small where |Vgs| of the input is large (0.05 V at ss, 0.15 V at ff, 1.98 V). The INL at ss is now -0.27 %. Lowering the sink cascode's bias instead had fixed ss but cost 2 to 2.7 dB of open-loop gain. The first PMOS follower (30/0.5) needed 0.62 V of |Vgs| at ss, which put its current source in triode and expanded the gain by 1.7 %.
+
+Charge amplifier sink noise
+---------------------------
+
+With the channel's operating point found directly, the charge amplifier's NMOS sink gave more noise at the shaper output than its input device, and the ENC was 416 e at tt. The sink and its mirror were lengthened at the same W/L (sink 400/8 in place of 100/2), which cuts the sink's 1/f noise and brought the ENC to 354 e (noise bench, schematic, tt). The sink's thermal noise still dominates. Lowering its transconductance needs headroom that node A does not have at ss.

@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=IB}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 lab=VNB}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=VDDA}
 T {10 uA into the sink diode} 60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=Mnd L=2 W=5.7 nf=1 mult=1 ad=1.653 as=1.653 pd=11.98 ps=11.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=Mnd L=8 W=22.8 nf=1 mult=1 ad=6.612 as=6.612 pd=46.18 ps=46.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l29 lab=VNB}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l30 lab=VNB}
 C {devices/lab_pin.sym} 420 290 0 1 {name=l31 lab=VSSA}
@@ -64,19 +64,19 @@ C {devices/lab_pin.sym} 1180 260 0 0 {name=l38 lab=IB}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l39 lab=VCN}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l40 lab=VDDA}
 T {5 uA for the cascode bias} 1260 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=Mncd L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=Mncd L=4.8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l41 lab=VCN}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l42 lab=VCN}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l43 lab=VSSA}
 C {devices/lab_pin.sym} 1620 260 0 1 {name=l44 lab=VSSA}
-T {L=4 sets VCN: A can fall to 0.4 V at ss with the sink cascode saturated, and the sink keeps 0.25 V} 1660 300 0 0 0.2 0.2 {}
+T {L=4.8 sets VCN: the sink keeps about 0.27 V at ss, and enough for its output resistance at ff} 1660 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=Mncpd L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l45 lab=VCN}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l46 lab=PD}
 C {devices/lab_pin.sym} 2020 290 0 1 {name=l47 lab=VSSA}
 C {devices/lab_pin.sym} 2020 260 0 1 {name=l48 lab=VSSA}
 T {PD: VCN to VSSA} 2060 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mnc L=2 W=1.14 nf=1 mult=1 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mnc L=8 W=4.56 nf=1 mult=1 ad=1.3224 as=1.3224 pd=9.7 ps=9.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l49 lab=VCP}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l50 lab=VNB}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l51 lab=VSSA}
@@ -134,35 +134,35 @@ C {devices/lab_pin.sym} 1180 780 0 0 {name=l84 lab=VCN}
 C {devices/lab_pin.sym} 1220 810 0 1 {name=l85 lab=Y}
 C {devices/lab_pin.sym} 1220 780 0 1 {name=l86 lab=VSSA}
 T {NMOS cascode, L=2 for output resistance} 1260 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=M3 L=2 W=100 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=M3 L=8 W=400 nf=1 mult=1 ad=116.0 as=116.0 pd=800.58 ps=800.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 750 0 1 {name=l87 lab=Y}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l88 lab=VNBF}
 C {devices/lab_pin.sym} 1620 810 0 1 {name=l89 lab=VSSA}
 C {devices/lab_pin.sym} 1620 780 0 1 {name=l90 lab=VSSA}
-T {sink 175 uA, L=2, gate filtered against bias noise} 1660 820 0 0 0.2 0.2 {}
+T {sink 175 uA, W/L=50 at 3200 um2 against 1/f, gate filtered against bias noise} 1660 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 780 0 0 {name=Mapd L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 750 0 1 {name=l91 lab=VDDA}
 C {devices/lab_pin.sym} 1980 780 0 0 {name=l92 lab=PDB}
 C {devices/lab_pin.sym} 2020 810 0 1 {name=l93 lab=A}
 C {devices/lab_pin.sym} 2020 780 0 1 {name=l94 lab=VDDA}
 T {PD: node A to VDDA, so the input path carries no current} 2060 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1040 0 0 {name=Mf L=0.8 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1010 0 1 {name=l95 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=Mf L=0.35 W=100 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l95 lab=B}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l96 lab=A}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l97 lab=B}
-C {devices/lab_pin.sym} 20 1040 0 1 {name=l98 lab=VSSA}
-T {native follower, VGS about 0.2 V} 60 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1040 0 0 {name=Mfs L=2 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1010 0 1 {name=l99 lab=B}
-C {devices/lab_pin.sym} 380 1040 0 0 {name=l100 lab=VNB}
-C {devices/lab_pin.sym} 420 1070 0 1 {name=l101 lab=VSSA}
-C {devices/lab_pin.sym} 420 1040 0 1 {name=l102 lab=VSSA}
-T {follower sink 25 uA, on the unfiltered gate since B would couple into the filter} 460 1080 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l97 lab=VSSA}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l98 lab=B}
+T {PMOS follower in its own well, body on B: gain near 1, so A swings no more than B; wide for a small VGS at ss} 60 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1040 0 0 {name=Mfs L=2 W=50 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1010 0 1 {name=l99 lab=VDDA}
+C {devices/lab_pin.sym} 380 1040 0 0 {name=l100 lab=IB}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=l101 lab=B}
+C {devices/lab_pin.sym} 420 1040 0 1 {name=l102 lab=VDDA}
+T {follower source 25 uA, 2.5 times the IB diode, keeps 0.28 V at ss} 460 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1040 0 0 {name=Cfa model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1010 0 1 {name=l103 lab=IN}
 C {devices/lab_pin.sym} 800 1070 0 1 {name=l104 lab=A}
 T {small Cf part on A, phase margin} 860 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1040 0 0 {name=Cfb model=cap_mim_m3_1 W=4.25 L=4.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1040 0 0 {name=Cfb model=cap_mim_m3_1 W=4.28 L=4.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1010 0 1 {name=l105 lab=IN}
 C {devices/lab_pin.sym} 1200 1070 0 1 {name=l106 lab=B}
 T {main Cf on B, sets the charge gain} 1260 1080 0 0 0.2 0.2 {}
@@ -172,11 +172,11 @@ C {devices/lab_pin.sym} 1580 1040 0 0 {name=l108 lab=INR}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l109 lab=INR}
 C {devices/lab_pin.sym} 1620 1040 0 1 {name=l110 lab=VDDA}
 T {diode near the input level, its current follows IN less one NMOS VGS over RRD} 1660 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1040 0 0 {name=Rrd W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1040 0 0 {name=Rrd W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1010 0 1 {name=l111 lab=INR}
 C {devices/lab_pin.sym} 2000 1070 0 1 {name=l112 lab=RB}
 C {devices/lab_pin.sym} 1980 1040 0 0 {name=l113 lab=VSSA}
-T {200 kOhm, matched to RLS: sets the shift at ff, where A is closest to the top of its window} 2060 1080 0 0 0.2 0.2 {}
+T {150 kOhm, matched to RLS: sets the shift at ff, where A is closest to the top of its window} 2060 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Mrdsw L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l114 lab=RD}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l115 lab=PDB}
@@ -193,7 +193,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=Rls W=0.35 L=95 model=res_hi
 C {devices/lab_pin.sym} 800 1270 0 1 {name=l122 lab=S}
 C {devices/lab_pin.sym} 800 1330 0 1 {name=l123 lab=A}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l124 lab=VSSA}
-T {96 kOhm: S sits 0.06 V above A at ss and 0.15 V at ff} 860 1340 0 0 0.2 0.2 {}
+T {96 kOhm: S sits 0.05 V above A at ss, 0.10 V at ff and 1.62 V, 0.15 V at ff and 1.98 V} 860 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=Mfb L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 1 {name=l125 lab=S}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l126 lab=V_FB}
@@ -234,7 +234,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1560 0 0 {name=Cgr model=cap_mim_m3_1 W=7
 C {devices/lab_pin.sym} 1200 1530 0 1 {name=l149 lab=GR}
 C {devices/lab_pin.sym} 1200 1590 0 1 {name=l150 lab=VSSA}
 T {ramp capacitor of the restore release} 1260 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1560 0 0 {name=Mrdn L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1560 0 0 {name=Mrdn L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l151 lab=RB}
 C {devices/lab_pin.sym} 1580 1560 0 0 {name=l152 lab=RB}
 C {devices/lab_pin.sym} 1620 1590 0 1 {name=l153 lab=RD}
