@@ -53,6 +53,9 @@ chreset reset 0 50f
 
 xdut vdda 0 inp out gate hold reset peak pd ib jp_pdh_core
 
+* Integrate with gear, because the trapezoidal rule stalled on a gate edge in one mismatch sample
+.option method=gear
+
 .control
 set num_threads=1
 save v(inp) v(out) v(peak) v(hold) v(gate)
