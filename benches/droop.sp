@@ -23,7 +23,7 @@ xdut vdda 0 inp out gate hold reset peak pd ib jp_pdh_core
 set num_threads=1
 save v(out) v(hold)
 
-foreach target 0.35 0.75
+foreach target 0.2 0.35 0.75
   alterparam level=$target
   reset
   echo "droop: CH held at $target V"

@@ -8,18 +8,18 @@ Jinpeak supply current, armed and in power-down
 * Supplies, and the reference switched off after the channel powers down
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-iref vdda iref pwl(0 10u 32u 10u 32.1u 0)
+iref vdda iref pwl(0 10u 34u 10u 34.1u 0)
 
 * Detector
 cdet in 0 5p
 ileak 0 in 50p
 
-* Macro pins: enable from 0.5 us to 31 us
+* Macro pins: enable from 0.5 us to 33 us
 vclk clk_src 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 200n 0 202n {vdd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd} 31u {vdd} 31.002u 0)
+ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd} 33u {vdd} 33.002u 0)
 ren en_src enable 1k
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -32,23 +32,23 @@ xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo l
 .control
 set num_threads=1
 save i(vdda) i(vddd) gate pd vdda
-tran 10n 45u
+tran 10n 47u
 
 * Armed means PD low and the gate open
 let gate_at = -1
 let pd_at = -1
-meas tran gate_at find v(gate) at=25u
-meas tran pd_at find v(pd) at=40u
+meas tran gate_at find v(gate) at=27u
+meas tran pd_at find v(pd) at=42u
 if (gate_at < 0.9) | (pd_at < 0.9)
-  echo "power: channel not armed at 25 us or not powered down at 40 us"
+  echo "power: channel not armed at 27 us or not powered down at 42 us"
   quit 1
 end
 
-meas tran ia_active avg i(vdda) from=25u to=30u
-meas tran id_active avg i(vddd) from=25u to=30u
-meas tran ia_down avg i(vdda) from=40u to=45u
-meas tran id_down avg i(vddd) from=40u to=45u
-meas tran supply avg v(vdda) from=25u to=30u
+meas tran ia_active avg i(vdda) from=27u to=32u
+meas tran id_active avg i(vddd) from=27u to=32u
+meas tran ia_down avg i(vdda) from=42u to=47u
+meas tran id_down avg i(vddd) from=42u to=47u
+meas tran supply avg v(vdda) from=27u to=32u
 let active_power_mw = -(ia_active + id_active)*supply*1e3
 let pd_current_ua = -(ia_down + id_down)*1e6
 let vdda_ua = -ia_active*1e6

@@ -64,3 +64,10 @@ Charge amplifier sink noise
 ---------------------------
 
 With the channel's operating point found directly, the charge amplifier's NMOS sink gave more noise at the shaper output than its input device, and the ENC was 416 e at tt. The sink and its mirror were lengthened at the same W/L (sink 400/8 in place of 100/2), which cuts the sink's 1/f noise and brought the ENC to 354 e (noise bench, schematic, tt). The sink's thermal noise still dominates. Lowering its transconductance needs headroom that node A does not have at ss.
+
+False peaks at track entry
+--------------------------
+
+With the controller running, the channel held its baseline as a peak at every entry to track at ss (function bench, schematic). Three faults in the peak detector added up. The track-entry delay also delayed the release of the sink gate when track ended, so the sink briefly tied CH to OUT and the comparator's slow load kept PEAK low through the whole reset. The tail's common source, which swings by 0.5 to 1.5 V when the tail returns to stage A, dragged CH up through the 7 pF gate of the input device, and the 0.42 um reset switch (about 100 kOhm at ss) could not pull it back within 0.5 us. And INN's swap from OUT to INP at release put about 2 mV onto the floating CH. The sink gate is now released at once when track ends, the reset switch is 4/0.15 with an lvt 6/0.35 PMOS and opens about 70 ns into track, and the offset resistor was shortened to keep the threshold between 3 and 9 mV.
+
+At ff the same bench still held a false peak after wake-up. CH sits at about 0.16 V after power-down, and when the first reset joins it to the shaper output the second Sallen-Key stage overshoots by about 11 mV and recovers over 2 us, which the peak detector then tracks as a pulse. The controller now gives the first reset after wake-up the 4 us of a reset after a peak.

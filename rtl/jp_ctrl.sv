@@ -102,11 +102,14 @@ module jp_ctrl #(
                     count <= '0;
                 end
 
+                // Give the first reset the settling time of a post-peak one, because a
+                // discharged CH pulls the shaper output when it is joined to it
                 WAKE: begin
                     count <= count + 10'd1;
                     if (count + 10'd1 >= wake_length) begin
                         state <= RESET;
                         count <= '0;
+                        since_peak <= '0;
                     end
                 end
 

@@ -45,7 +45,7 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 
 ## Operation
 
-After RST_N the controller sits in OFF with PD asserted and its own clock stopped by the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1). A rising ENABLE reopens the clock, releases PD and raises RESTORE for 10 us, which brings the amplifier input back to its operating point. After the wake-up time the controller resets the hold capacitor to the shaper output and opens the gate (TRACK).
+After RST_N the controller sits in OFF with PD asserted and its own clock stopped by the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1). A rising ENABLE reopens the clock, releases PD and raises RESTORE for 10 us, which brings the amplifier input back to its operating point. After the wake-up time the controller resets the hold capacitor to the shaper output for 4 us, because the discharged capacitor pulls the shaper output when it is joined to it, and then opens the gate (TRACK).
 
 In TRACK the controller ignores PEAK for three clocks, which flushes the PEAK synchroniser. After that a low PEAK means that the peak detector's sink conducts, and the following rise marks the peak. The gate closes within three clocks of that rise, HOLD is asserted for HOLD_CYCLES, and VALID rises three clocks after HOLD, when OUT has settled to within 1 mV. A reset follows, which ends no earlier than 4 us after the peak so that the hold capacitor samples a settled baseline. A track that lasts 10 us without a pulse is refreshed by a 0.5 us reset. ENABLE low returns the channel to OFF from any state.
 
