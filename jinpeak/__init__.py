@@ -1,1 +1,1 @@
-"""Jinpeak channel: measurement helpers and behavioural model."""
+"""Jinpeak channel measurement code"""
