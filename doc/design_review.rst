@@ -44,12 +44,12 @@ First review
      - Settling was judged against the same run's final value, so a dead bias or a stuck OUT passed, and the wake-up bench began from all nodes at 0 V.
      - high
      - Final values are held to a window from an independent .op, the wake-up and start-up cases begin from the power-down state set with .ic, and a bench prints no figure when a measure finds no event.
-     - rows startup and wakeup
+     - rows startup and wakeup. A scratch run with the start-up branch removed printed no start-up figure at tt and ss, and 11.08 us at ff, which fails the row.
    * - R7
      - With A at IN's level there was no room for the input device and its cascode at ff, 85 C.
      - high
      - A sits 0.18 V below IN through a level shift in the DC feedback path.
-     - csa_loop and linearity at every corner. The crossing run at ff, 85 C, 1.62 V has not been run yet.
+     - csa_loop and linearity at every corner. Scratch runs of the charge amplifier at ff, 85 C, 1.62 V kept A 64 mV below the top of its window, but the crossing runs are not part of any bench yet (listed in signoff/pending).
    * - R8
      - A 5 mV arming threshold was inside the offset spread of stage A, the post-pulse baseline step and the noise.
      - medium

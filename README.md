@@ -12,7 +12,16 @@ Jinpeak is one readout channel of a germanium strip-detector spectroscopy chip, 
 
 A positive input charge steps the amplifier output B down by Q/Cf. The CR differentiator and both Sallen-Key stages do not invert, so the shaper output falls from its baseline V_BL (0.80 V), and OUT holds its minimum. The gain is 25 mV/fC at the typical corner, and 20 fC is full scale.
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from `signoff run signoff/jinpeak.toml` on the schematic netlists (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+ROWS
+
+Rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`.
+
 
 ## Commands
 
