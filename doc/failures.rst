@@ -71,3 +71,8 @@ False peaks at track entry
 With the controller running, the channel held its baseline as a peak at every entry to track at ss (function bench, schematic). Three faults in the peak detector added up. The track-entry delay also delayed the release of the sink gate when track ended, so the sink briefly tied CH to OUT and the comparator's slow load kept PEAK low through the whole reset. The tail's common source, which swings by 0.5 to 1.5 V when the tail returns to stage A, dragged CH up through the 7 pF gate of the input device, and the 0.42 um reset switch (about 100 kOhm at ss) could not pull it back within 0.5 us. And INN's swap from OUT to INP at release put about 2 mV onto the floating CH. The sink gate is now released at once when track ends, the reset switch is 4/0.15 with an lvt 6/0.35 PMOS and opens about 70 ns into track, and the offset resistor was shortened to keep the threshold between 3 and 9 mV.
 
 At ff the same bench still held a false peak after wake-up. CH sits at about 0.16 V after power-down, and when the first reset joins it to the shaper output the second Sallen-Key stage overshoots by about 11 mV and recovers over 2 us, which the peak detector then tracks as a pulse. The controller now gives the first reset after wake-up the 4 us of a reset after a peak.
+
+Peak detector range at ff
+-------------------------
+
+At ff the channel's gain is about 18 % above typical, so a 20 fC pulse takes the shaper output down to 0.19 V, and the held value stopped following below about 0.3 V (INL of -6.4 %, linearity bench, schematic, ff). The standard-Vt NMOS load diode of the amplifier sat at 0.60 V, so with CH at 0.18 V the common source of stage A (0.68 V) left the input device 0.08 V of drain-source voltage against a saturation voltage of 0.22 V, and the amplifier output could not rise far enough to drive the sink. The load mirror, the sink and its drive are now lvt, and the input pair's body is on VDDA, which lifts the common source by about 0.2 V at the bottom of the range. The INL at ff is now -0.23 %. These changes lowered the arming threshold by about 2 mV, so the offset resistor was lengthened. The hold loop also had only 21 degrees of phase margin at ss with INP at 0.8 V, from the resistance of the switches between the amplifier, OUT and the inverting input, which made OUT ring for up to 0.5 us. The switches were widened to 4/8, and pdh_loop now runs at 0.2, 0.55 and 0.8 V in both track and hold.
