@@ -22,7 +22,6 @@ ROWS
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`.
 
-
 ## Commands
 
 You need the tools on this machine's PATH (ngspice, xschem, Icarus Verilog), the sky130A kit under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command.
@@ -32,7 +31,7 @@ make          # netlists the leaf cells, compiles the controller and runs the fu
 make check    # the unit tests, then `signoff run` on every configuration in signoff/, as CI does
 ```
 
-`make` prints, among the bench's own lines, the held output at 10 fC (`function: held ... V from a baseline of ... V`) and the gain (`gain_mv_fc`). `CORNER=ss_1v62_m20C make` runs it at another corner.
+`make` prints the function bench's figures, among them the held output after 10 fC (`held`, in V), the baseline it is measured from (`base`) and the gain (`gain_mv_fc`). `make CORNER=ss_1v62_m20C` runs it at another corner. The bench's own log, with a line for each check it made, is under `build/signoff/jinpeak.sim.function/`.
 
 Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints at the end of its run.
 
