@@ -82,6 +82,10 @@ if t_valid2 > 0
 end
 let settle_mv = abs(held_end - held)*1000
 echo "function: OUT moved $&settle_mv mV between the rise and the end of VALID"
+if settle_mv > 1
+  echo "function: OUT had not settled when VALID rose"
+  quit 1
+end
 
 * The 1 fC pulse after 40 us of idle track must be caught
 let t_valid3 = -1
