@@ -104,4 +104,4 @@ These cases were found later by reading the plan and the specification, and each
      - VALID rose on the same clock as HOLD, while OUT still slewed from the old baseline to the held peak.
      - medium
      - VALID rises three clocks (150 ns) after HOLD, and HOLD_CYCLES is clamped to at least five clocks.
-     - function bench, which reads OUT at the rise of VALID and prints how far it moves before VALID ends
+     - function bench, which reads OUT at the rise of VALID and fails when OUT moves by more than 1 mV before VALID ends
