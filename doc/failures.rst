@@ -76,3 +76,8 @@ Peak detector range at ff
 -------------------------
 
 At ff the channel's gain is about 18 % above typical, so a 20 fC pulse takes the shaper output down to 0.19 V, and the held value stopped following below about 0.3 V (INL of -6.4 %, linearity bench, schematic, ff). The standard-Vt NMOS load diode of the amplifier sat at 0.60 V, so with CH at 0.18 V the common source of stage A (0.68 V) left the input device 0.08 V of drain-source voltage against a saturation voltage of 0.22 V, and the amplifier output could not rise far enough to drive the sink. The load mirror, the sink and its drive are now lvt, and the input pair's body is on VDDA, which lifts the common source by about 0.2 V at the bottom of the range. The INL at ff is now -0.23 %. These changes lowered the arming threshold by about 2 mV, so the offset resistor was lengthened. The hold loop also had only 21 degrees of phase margin at ss with INP at 0.8 V, from the resistance of the switches between the amplifier, OUT and the inverting input, which made OUT ring for up to 0.5 us. The switches were widened to 4/8, and pdh_loop now runs at 0.2, 0.55 and 0.8 V in both track and hold.
+
+Operating point of the noise analysis
+-------------------------------------
+
+At ff the noise analysis's own operating point kept falling back to a transient one, although a plain .op of the same deck converged. Every MOS had nrd = nrs = 0, so BSIM4 gave each source and drain resistor node a conductance of 1e3 S in the noise analysis, which then shared a matrix with the gigaohm nodes of the hold capacitor and the logic stacks, and Newton could not meet the tolerance. Every MOS now has nrd = nrs = 0.29/W. The noise analysis converges at every corner, and the ENC is 363 e at ff and 290 e at tt (noise bench, schematic). The earlier ff figure of 196 e had come from the wrong operating point.
