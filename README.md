@@ -14,13 +14,27 @@ A positive input charge steps the amplifier output B down by Q/Cf. The CR differ
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jinpeak.toml` on the schematic netlists (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
+Every figure below comes from one `signoff run signoff/jinpeak.toml` of CI on 2026-12-23, on the schematic netlists (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-ROWS
+| enc: ENC with the 5 pF detector, 1 us peaking (estimate from .noise) | at most 450 e | 290 | 278 | 363 | met |
+| enc_typical (stretch) | at most 300 e at tt | 290 | | | met |
+| inl: INL of the held peak, 0.5 to 20 fC | within +/-1 % of full scale | -0.10 | -0.23 | -0.23 | met |
+| held_peak_error: held minus shaper peak, 2 and 18 fC, 30 mismatch samples at -20 and 85 C | within +/-10 mV | | -5.1 to +5.1 | | met |
+| droop over 10 us of hold (0.2, 0.35 and 0.75 V) | at most 1 mV | | | 0.008 | met |
+| wakeup: power-down release to a baseline within 2 mV | at most 50 us | 17.45 | 9.95 | 7.45 | met |
+| wakeup_fast (stretch) | at most 20 us | 17.45 | 9.95 | 7.45 | met |
+| pd_current: VDDA and VDDD in power-down, reference off | at most 2 uA at ff | | | 0.36 | met |
+| active_power: VDDA and VDDD, armed | at most 1.6 mW at tt | 0.82 | | | met |
+| gain_typical: held peak per charge at 10 fC, with the controller | 23.75 to 26.25 mV/fC at tt | 24.94 | | | met |
+| gain: the same at every corner | 20 to 30 mV/fC | 24.94 | 21.36 | 28.76 | met |
+| csa_pm: charge amplifier phase margin | at least 45 deg | 96.7 | 98.9 | 98.5 | met |
+| shaper_pm: worst Sallen-Key loop | at least 45 deg | 82.1 | 87.1 | 77.0 | met |
+| pdh_pm: worst of track (30 nA to 3 uA, 0.2 to 0.8 V) and hold | at least 45 deg | 59.2 | 58.2 | 57.0 | met |
+| startup: bias settling from a supply ramp and from PD release | at most 10 us | 0.08 | 3.14 | 0.06 | met |
 
-Rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`.
+The rows of the model, the controller's logic bench and its flow are not built yet. They, and every other part of the specification not built yet, are listed in `signoff/pending`. The crossed corners run so far are in doc/crossings.rst.
 
 ## Commands
 
@@ -62,7 +76,7 @@ In TRACK the controller ignores PEAK for three clocks, which flushes the PEAK sy
 | RESTORE_CYCLES | 200 (10 us) | time for the amplifier input to return from its power-down level |
 | WAKE_MIN | 400 (20 us) | least wake-up time, above the slowest wakeup figure |
 | BLANK_CYCLES | 3 | flushes the two-flop PEAK synchroniser after entering track |
-| VALID_DELAY | 3 (150 ns) | OUT settles to 1 mV in at most 102 ns after HOLD (pdh_error bench) |
+| VALID_DELAY | 3 (150 ns) | OUT settles to 1 mV within 86 to 129 ns of HOLD (scratch runs of the peak detector at tt, ss and ff); the function bench fails when OUT still moves by 1 mV after VALID rises |
 | REFRESH_CYCLES, RESET_CYCLES | 200, 10 | refresh after 10 us of idle track with a 0.5 us reset |
 | SETTLE_CYCLES | 80 (4 us) | least time from a peak to the end of the following reset |
 
