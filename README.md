@@ -93,4 +93,4 @@ In TRACK the controller ignores PEAK for three clocks, which flushes the PEAK sy
 | tests/ | unit tests of the measurement code, and planted faults |
 | doc/ | the design review table and the design failures met |
 
-The leaf schematics were first placed from device lists by throwaway scripts and have been edited as schematics since.
+The leaf schematics were placed from device lists by scratch scripts that are not part of the project. The schematics are the design sources now, and later changes are made in them.
