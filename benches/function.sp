@@ -96,6 +96,10 @@ if t_valid3 < 0
 end
 let t_base3 = -1
 meas tran t_base3 when v(reset)=0.9 fall=last from=62u to=94u
+if t_base3 < 0
+  echo "function: no reset before the 1 fC pulse"
+  quit 1
+end
 let t_base3_read = t_base3 - 20n
 meas tran base3 find v(out) at=$&t_base3_read
 meas tran held3 find v(out) at=$&t_valid3
