@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-These cases were found later by reading the plan and the specification, and each was then run on the block it concerns.
+These cases were found later by reading the plan and the specification, and each was then run on the block it concerns. The figures in this table come from schematic simulations: the benches named in the last column, or scratch runs where the entry says so.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the channel, with its cause and the fix that went in.
+Each entry is a failure met while designing the channel, with its cause and the fix that went in. Every figure here comes from a simulation of the schematic: from the bench that the entry names, or otherwise from the block's own scratch decks at the corner given, which are not part of the project.
 
 Shaper peaking time and peak factor
 -----------------------------------
