@@ -6,6 +6,7 @@ vdd vdda 0 {vdd}
 ib ib 0 dc 10u
 vpd pd 0 0
 vgate gate 0 0
+varm arm 0 0
 
 * Hold INP at the level during reset, then return it to the baseline
 vsrc src 0 pwl(0 {level} 2u {level} 3u 0.8)
@@ -17,7 +18,7 @@ cout out 0 2p
 vreset reset 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vhold hold 0 pwl(0 0 2.02u 0 2.03u {vdd})
 
-xdut vdda 0 inp out gate hold reset peak pd ib jp_pdh_core
+xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 
 .control
 set num_threads=1

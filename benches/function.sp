@@ -29,10 +29,10 @@ ren en_src enable 1k
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-xch vdda 0 in iref out pd restore gate hold reset peak jp_channel
+xch vdda 0 in iref out pd restore gate hold reset arm peak jp_channel
 cadc out 0 2p
 xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ peak pd restore gate hold reset valid jp_ctrl_io
++ peak pd restore gate hold reset arm valid jp_ctrl_io
 
 * Start from a long power-down: IN a junction drop above VDDA
 .ic v(in)={vdd+0.5}
@@ -54,7 +54,7 @@ end
 
 * Baseline at the end of the last reset before the charge
 let t_base = -1
-meas tran t_base when v(reset)=0.9 fall=last from=30u to=48u
+meas tran t_base when v(reset)=0.9 fall=last from=1u to=48u
 if t_base < 0
   echo "function: no reset before the charge"
   quit 1
@@ -95,7 +95,7 @@ if t_valid3 < 0
   quit 1
 end
 let t_base3 = -1
-meas tran t_base3 when v(reset)=0.9 fall=last from=62u to=94u
+meas tran t_base3 when v(reset)=0.9 fall=last from=50u to=94u
 if t_base3 < 0
   echo "function: no reset before the 1 fC pulse"
   quit 1

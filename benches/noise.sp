@@ -20,7 +20,7 @@ iq 0 in dc 0 ac 1 pulse(0 20n 2u 1n 1n 49n 1)
 vlo lo 0 0
 vhi gate_src 0 {vdd}
 rgate gate_src gate 1k
-xch vdda 0 in iref out lo lo gate lo lo peak jp_channel
+xch vdda 0 in iref out lo lo gate lo lo lo peak jp_channel
 cadc out 0 2p
 
 .control

@@ -24,14 +24,23 @@ cwire out 0 0.2p
 
 xsource inp pulse_source
 
-* Sequence as the controller does: the first rise of PEAK in an acquisition closes GATE 150 ns later.
+* Sequence as the controller does: ARM takes the arming charge off CH 0.2 us into track, PEAK is
+* ignored for 0.5 us, and the first rise of PEAK after a fall closes GATE 150 ns later.
 * RESET falls as GATE rises, as in the controller's move from reset to track.
 vwindow window 0 pwl(0 0 2u 0 2.01u 1 9.9u 1 9.91u 0 12u 0 12.01u 1 24.1u 1 24.11u 0 26.2u 0 26.21u 1)
 vholdwin holdwin 0 pwl(0 0 12u 0 12.01u 1 24.2u 1 24.21u 0 26u 0 26.01u 1 38.4u 1 38.41u 0)
 vrstwin rstwin 0 pwl(0 1 2u 1 2.01u 0 10u 0 10.01u 1 12u 1 12.01u 0 24.2u 0 24.21u 1 26.2u 1 26.21u 0)
 aadc [peak window holdwin rstwin] [peakd windowd holdwind resetd] adc
 .model adc adc_bridge(in_low=0.4 in_high=0.6)
-aflop vhigh peakd vlow resetd closed openb flop
+vblank blank 0 pwl(0 0 2.5u 0 2.51u 1 9.9u 1 9.91u 0 12.5u 0 12.51u 1 24.1u 1 24.11u 0 26.7u 0 26.71u 1)
+aadcb [blank] [blankd] adc
+ainv peakd peakn inv
+.model inv d_inverter(rise_delay=1n fall_delay=1n)
+afallclk [peakn blankd] fallclk and
+afallen vhigh fallclk vlow resetd fallen fallenb fallflop
+.model fallflop d_dff(clk_delay=1n reset_delay=1n)
+ariseclk [peakd fallen] riseclk and
+aflop vhigh riseclk vlow resetd closed openb flop
 .model flop d_dff(clk_delay=150n reset_delay=1n)
 avhigh vhigh pullup
 .model pullup d_pullup
@@ -49,9 +58,11 @@ chgate gate 0 50f
 rhold holdi hold 1k
 chhold hold 0 50f
 rreset reseti reset 1k
+varmsrc armi 0 pwl(0 0 2.21u 0 2.212u {vdd} 2.31u {vdd} 2.312u 0 12.21u 0 12.212u {vdd} 12.31u {vdd} 12.312u 0 26.41u 0 26.412u {vdd} 26.51u {vdd} 26.512u 0)
+rarm armi arm 1k
 chreset reset 0 50f
 
-xdut vdda 0 inp out gate hold reset peak pd ib jp_pdh_core
+xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 
 * Integrate with gear, because the trapezoidal rule stalled on a gate edge in one mismatch sample
 .option method=gear
@@ -62,7 +73,7 @@ save v(inp) v(out) v(peak) v(hold) v(gate)
 tran 2n 39u
 
 echo "pdh_error: arming threshold from the ramp"
-meas tran tarm when v(peak)=0.9 fall=1 from=3u to=9.9u
+meas tran tarm when v(peak)=0.9 fall=1 from=2.6u to=9.9u
 meas tran varm find v(inp) at=tarm
 let threshold = 1000*(0.8 - varm)
 echo "threshold_mv = $&threshold"

@@ -10,11 +10,12 @@ cinp inp 0 0.5p
 cout out 0 2p
 
 vgate gate 0 {vdd*(1-hold_on)}
+varm arm 0 0
 vhold hold 0 {vdd*hold_on}
 vreset reset 0 0
 vpd pd 0 0
 
-xdut vdda 0 inp out gate hold reset peak pd ib jp_pdh_core
+xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 
 * Force the sink current in track, and give the floating CH a DC level in hold
 itrack vdda xdut.ch dc {isink*(1-hold_on)}

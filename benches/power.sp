@@ -24,10 +24,10 @@ ren en_src enable 1k
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-xch vdda 0 in iref out pd restore gate hold reset peak jp_channel
+xch vdda 0 in iref out pd restore gate hold reset arm peak jp_channel
 cadc out 0 2p
 xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ peak pd restore gate hold reset valid jp_ctrl_io
++ peak pd restore gate hold reset arm valid jp_ctrl_io
 
 .control
 set num_threads=1

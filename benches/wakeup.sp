@@ -24,7 +24,8 @@ vhold hold_src 0 dc 0 pulse(0 {vdd} 3.05u 2n 2n 0.44u 2.5u)
 rreset reset_src reset 1k
 rgate gate_src gate 1k
 rhold hold_src hold 1k
-xch vdda 0 in iref out pd restore gate hold reset peak jp_channel
+vlo lo 0 0
+xch vdda 0 in iref out pd restore gate hold reset lo peak jp_channel
 cadc out 0 2p
 
 * Long power-down: IN a junction drop above VDDA, V_FB collapsed

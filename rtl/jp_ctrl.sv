@@ -5,9 +5,12 @@
 module jp_ctrl #(
     parameter int RESTORE_CYCLES = 200,
     parameter int WAKE_MIN = 400,
-    parameter int BLANK_CYCLES = 3,
-    parameter int REFRESH_CYCLES = 200,
-    parameter int RESET_CYCLES = 10,
+    parameter int WAKE_MAX = 800,
+    parameter int NULL_CYCLES = 4,
+    parameter int ARM_CYCLES = 2,
+    parameter int BLANK_CYCLES = 12,
+    parameter int REFRESH_CYCLES = 2000,
+    parameter int RESET_CYCLES = 3,
     parameter int SETTLE_CYCLES = 80,
     parameter int VALID_DELAY = 3,
     parameter int HOLD_MAX = 200
@@ -23,6 +26,7 @@ module jp_ctrl #(
     output logic       gate,
     output logic       hold,
     output logic       reset,
+    output logic       arm,
     output logic       valid
 );
 
@@ -38,7 +42,7 @@ module jp_ctrl #(
     } state_t;
 
     state_t state;
-    logic [9:0] count;
+    logic [10:0] count;
     logic [6:0] since_peak;
     logic [1:0] enable_sync;
     logic [1:0] peak_sync;
@@ -57,7 +61,12 @@ module jp_ctrl #(
     logic [7:0] hold_length;
 
     always_comb begin
-        wake_length = (wake_cycles < WAKE_MIN) ? 10'(WAKE_MIN) : wake_cycles;
+        if (wake_cycles > WAKE_MAX)
+            wake_length = 10'(WAKE_MAX);
+        else if (wake_cycles < WAKE_MIN)
+            wake_length = 10'(WAKE_MIN);
+        else
+            wake_length = wake_cycles;
         if (hold_cycles > HOLD_MAX)
             hold_length = 8'(HOLD_MAX);
         else if (hold_cycles < HOLD_MIN)
@@ -105,8 +114,8 @@ module jp_ctrl #(
                 // Give the first reset the settling time of a post-peak one, because a
                 // discharged CH pulls the shaper output when it is joined to it
                 WAKE: begin
-                    count <= count + 10'd1;
-                    if (count + 10'd1 >= wake_length) begin
+                    count <= count + 11'd1;
+                    if (count + 11'd1 >= 11'(wake_length)) begin
                         state <= RESET;
                         count <= '0;
                         since_peak <= '0;
@@ -115,19 +124,20 @@ module jp_ctrl #(
 
                 // End the reset only once the baseline after a peak has settled
                 RESET: begin
-                    count <= count + 10'd1;
-                    if (count + 10'd1 >= RESET_CYCLES && since_peak >= SETTLE_CYCLES) begin
+                    count <= count + 11'd1;
+                    if (count + 11'd1 >= RESET_CYCLES && since_peak >= SETTLE_CYCLES) begin
                         state <= TRACK;
                         count <= '0;
                         fallen <= 1'b0;
                     end
                 end
 
-                // Ignore PEAK while the blanking flushes the synchroniser. PEAK senses the
-                // sink gate, so any low after that is real conduction, also one that began
-                // during a reset and is still running when the blanking ends.
+                // Ignore PEAK while the core nulls CH, takes the arming charge off it and
+                // the synchroniser flushes. PEAK senses the sink gate, so any low after
+                // that is real conduction, also one that began during a reset and is
+                // still running when the blanking ends.
                 TRACK: begin
-                    count <= count + 10'd1;
+                    count <= count + 11'd1;
                     if (count >= BLANK_CYCLES) begin
                         if (!peak_high)
                             fallen <= 1'b1;
@@ -136,7 +146,7 @@ module jp_ctrl #(
                             since_peak <= '0;
                         end
                     end
-                    if (!fallen && peak_high && count + 10'd1 >= REFRESH_CYCLES) begin
+                    if (!fallen && peak_high && count + 11'd1 >= REFRESH_CYCLES) begin
                         state <= RESET;
                         count <= '0;
                     end
@@ -148,8 +158,8 @@ module jp_ctrl #(
                 end
 
                 HOLD: begin
-                    count <= count + 10'd1;
-                    if (count + 10'd1 >= 10'(hold_length)) begin
+                    count <= count + 11'd1;
+                    if (count + 11'd1 >= 11'(hold_length)) begin
                         state <= RESET;
                         count <= '0;
                     end
@@ -168,6 +178,7 @@ module jp_ctrl #(
             gate <= 1'b0;
             hold <= 1'b0;
             reset <= 1'b0;
+            arm <= 1'b0;
             valid <= 1'b0;
         end else begin
             pd <= (state == OFF) || !enabled;
@@ -175,6 +186,8 @@ module jp_ctrl #(
             gate <= enabled && state == TRACK && !(fallen && count >= BLANK_CYCLES && peak_high);
             hold <= enabled && state == HOLD;
             reset <= enabled && state == RESET;
+            arm <= enabled && state == TRACK && count >= NULL_CYCLES
+                && count < NULL_CYCLES + ARM_CYCLES;
             valid <= enabled && state == HOLD && count >= VALID_DELAY;
         end
     end

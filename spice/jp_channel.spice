@@ -1,11 +1,11 @@
 * Jinpeak readout channel
 
-.subckt jp_channel VDDA VSSA IN IREF OUT PD RESTORE GATE HOLD RESET PEAK
+.subckt jp_channel VDDA VSSA IN IREF OUT PD RESTORE GATE HOLD RESET ARM PEAK
 
 xbias VDDA VSSA IREF PD RESTORE ib_csa ib_ota1 ib_ota2 ib_pdh v_bl v_fb jp_bias
 xcsa VDDA VSSA IN b RESTORE PD ib_csa v_fb jp_csa
 xshaper VDDA VSSA b shaped v_bl PD ib_ota1 ib_ota2 jp_shaper
-xpdh VDDA VSSA shaped OUT GATE HOLD RESET PEAK PD ib_pdh jp_pdh_core
+xpdh VDDA VSSA shaped OUT GATE HOLD RESET ARM PEAK PD ib_pdh jp_pdh_core
 
 * Estimated wire loads between the blocks
 cw_b b VSSA 60f

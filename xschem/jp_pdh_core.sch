@@ -5,223 +5,6 @@ V {}
 S {}
 E {}
 T {Peak detect and hold core} 200 -100 0 0 0.6 0.6 {}
-T {Control logic} 160 90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=IPDN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=PDB}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=PD}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l3 lab=VSSA}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l4 lab=VSSA}
-T {L=0.5 for low leakage} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=IPDP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l5 lab=PDB}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l6 lab=PD}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l7 lab=VDDA}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l8 lab=VDDA}
-T {L=0.5 for low leakage} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=NTRKNA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l9 lab=TRK}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l10 lab=HOLD}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l11 lab=VSSA}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l12 lab=VSSA}
-T {L=0.5 for low leakage} 1040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=NTRKNB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l13 lab=TRK}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l14 lab=RESET}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l15 lab=VSSA}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l16 lab=VSSA}
-T {L=0.5 for low leakage} 1440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=NTRKPA L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l17 lab=ntrk_m}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l18 lab=HOLD}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l19 lab=VDDA}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l20 lab=VDDA}
-T {stacked, twice the width} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=NTRKPB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l21 lab=TRK}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l22 lab=RESET}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l23 lab=ntrk_m}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l24 lab=VDDA}
-T {stacked, twice the width} 2240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=IFOLN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 170 0 1 {name=l25 lab=FOL}
-C {devices/lab_pin.sym} 2580 200 0 0 {name=l26 lab=TRK}
-C {devices/lab_pin.sym} 2620 230 0 1 {name=l27 lab=VSSA}
-C {devices/lab_pin.sym} 2620 200 0 1 {name=l28 lab=VSSA}
-T {L=0.5 for low leakage} 2640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=IFOLP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 230 0 1 {name=l29 lab=FOL}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=l30 lab=TRK}
-C {devices/lab_pin.sym} 3020 170 0 1 {name=l31 lab=VDDA}
-C {devices/lab_pin.sym} 3020 200 0 1 {name=l32 lab=VDDA}
-T {L=0.5 for low leakage} 3040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=NSELNA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 420 0 1 {name=l33 lab=SELB}
-C {devices/lab_pin.sym} 180 450 0 0 {name=l34 lab=GATE}
-C {devices/lab_pin.sym} 220 480 0 1 {name=l35 lab=VSSA}
-C {devices/lab_pin.sym} 220 450 0 1 {name=l36 lab=VSSA}
-T {L=0.5 for low leakage} 240 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=NSELNB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 420 0 1 {name=l37 lab=SELB}
-C {devices/lab_pin.sym} 580 450 0 0 {name=l38 lab=HOLD}
-C {devices/lab_pin.sym} 620 480 0 1 {name=l39 lab=VSSA}
-C {devices/lab_pin.sym} 620 450 0 1 {name=l40 lab=VSSA}
-T {L=0.5 for low leakage} 640 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 450 0 0 {name=NSELNC L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 420 0 1 {name=l41 lab=SELB}
-C {devices/lab_pin.sym} 980 450 0 0 {name=l42 lab=RESET}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l43 lab=VSSA}
-C {devices/lab_pin.sym} 1020 450 0 1 {name=l44 lab=VSSA}
-T {L=0.5 for low leakage} 1040 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 450 0 0 {name=NSELPA L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 480 0 1 {name=l45 lab=nsel_m1}
-C {devices/lab_pin.sym} 1380 450 0 0 {name=l46 lab=GATE}
-C {devices/lab_pin.sym} 1420 420 0 1 {name=l47 lab=VDDA}
-C {devices/lab_pin.sym} 1420 450 0 1 {name=l48 lab=VDDA}
-T {stack of three} 1440 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 450 0 0 {name=NSELPB L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 480 0 1 {name=l49 lab=nsel_m2}
-C {devices/lab_pin.sym} 1780 450 0 0 {name=l50 lab=HOLD}
-C {devices/lab_pin.sym} 1820 420 0 1 {name=l51 lab=nsel_m1}
-C {devices/lab_pin.sym} 1820 450 0 1 {name=l52 lab=VDDA}
-T {stack of three} 1840 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 450 0 0 {name=NSELPC L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 480 0 1 {name=l53 lab=SELB}
-C {devices/lab_pin.sym} 2180 450 0 0 {name=l54 lab=RESET}
-C {devices/lab_pin.sym} 2220 420 0 1 {name=l55 lab=nsel_m2}
-C {devices/lab_pin.sym} 2220 450 0 1 {name=l56 lab=VDDA}
-T {stack of three} 2240 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 450 0 0 {name=ISELN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 420 0 1 {name=l57 lab=SELA}
-C {devices/lab_pin.sym} 2580 450 0 0 {name=l58 lab=SELB}
-C {devices/lab_pin.sym} 2620 480 0 1 {name=l59 lab=VSSA}
-C {devices/lab_pin.sym} 2620 450 0 1 {name=l60 lab=VSSA}
-T {L=0.5 for low leakage} 2640 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 450 0 0 {name=ISELP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 480 0 1 {name=l61 lab=SELA}
-C {devices/lab_pin.sym} 2980 450 0 0 {name=l62 lab=SELB}
-C {devices/lab_pin.sym} 3020 420 0 1 {name=l63 lab=VDDA}
-C {devices/lab_pin.sym} 3020 450 0 1 {name=l64 lab=VDDA}
-T {L=0.5 for low leakage} 3040 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=IHLDN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 670 0 1 {name=l65 lab=HOLDB}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l66 lab=HOLD}
-C {devices/lab_pin.sym} 220 730 0 1 {name=l67 lab=VSSA}
-C {devices/lab_pin.sym} 220 700 0 1 {name=l68 lab=VSSA}
-T {L=0.5 for low leakage} 240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=IHLDP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 730 0 1 {name=l69 lab=HOLDB}
-C {devices/lab_pin.sym} 580 700 0 0 {name=l70 lab=HOLD}
-C {devices/lab_pin.sym} 620 670 0 1 {name=l71 lab=VDDA}
-C {devices/lab_pin.sym} 620 700 0 1 {name=l72 lab=VDDA}
-T {L=0.5 for low leakage} 640 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=NGRDNA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 670 0 1 {name=l73 lab=GUARD}
-C {devices/lab_pin.sym} 980 700 0 0 {name=l74 lab=HOLDB}
-C {devices/lab_pin.sym} 1020 730 0 1 {name=l75 lab=VSSA}
-C {devices/lab_pin.sym} 1020 700 0 1 {name=l76 lab=VSSA}
-T {L=0.5 for low leakage} 1040 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=NGRDNB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 670 0 1 {name=l77 lab=GUARD}
-C {devices/lab_pin.sym} 1380 700 0 0 {name=l78 lab=RESET}
-C {devices/lab_pin.sym} 1420 730 0 1 {name=l79 lab=VSSA}
-C {devices/lab_pin.sym} 1420 700 0 1 {name=l80 lab=VSSA}
-T {L=0.5 for low leakage} 1440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=NGRDPA L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 730 0 1 {name=l81 lab=ngrd_m}
-C {devices/lab_pin.sym} 1780 700 0 0 {name=l82 lab=HOLDB}
-C {devices/lab_pin.sym} 1820 670 0 1 {name=l83 lab=VDDA}
-C {devices/lab_pin.sym} 1820 700 0 1 {name=l84 lab=VDDA}
-T {stacked, twice the width} 1840 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=NGRDPB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 730 0 1 {name=l85 lab=GUARD}
-C {devices/lab_pin.sym} 2180 700 0 0 {name=l86 lab=RESET}
-C {devices/lab_pin.sym} 2220 670 0 1 {name=l87 lab=ngrd_m}
-C {devices/lab_pin.sym} 2220 700 0 1 {name=l88 lab=VDDA}
-T {stacked, twice the width} 2240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 700 0 0 {name=IGRDN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 670 0 1 {name=l89 lab=GUARDB}
-C {devices/lab_pin.sym} 2580 700 0 0 {name=l90 lab=GUARD}
-C {devices/lab_pin.sym} 2620 730 0 1 {name=l91 lab=VSSA}
-C {devices/lab_pin.sym} 2620 700 0 1 {name=l92 lab=VSSA}
-T {L=0.5 for low leakage} 2640 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 700 0 0 {name=IGRDP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 730 0 1 {name=l93 lab=GUARDB}
-C {devices/lab_pin.sym} 2980 700 0 0 {name=l94 lab=GUARD}
-C {devices/lab_pin.sym} 3020 670 0 1 {name=l95 lab=VDDA}
-C {devices/lab_pin.sym} 3020 700 0 1 {name=l96 lab=VDDA}
-T {L=0.5 for low leakage} 3040 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 950 0 0 {name=IGATN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 920 0 1 {name=l97 lab=GATEB}
-C {devices/lab_pin.sym} 180 950 0 0 {name=l98 lab=GATE}
-C {devices/lab_pin.sym} 220 980 0 1 {name=l99 lab=VSSA}
-C {devices/lab_pin.sym} 220 950 0 1 {name=l100 lab=VSSA}
-T {L=0.5 for low leakage} 240 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 950 0 0 {name=IGATP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 980 0 1 {name=l101 lab=GATEB}
-C {devices/lab_pin.sym} 580 950 0 0 {name=l102 lab=GATE}
-C {devices/lab_pin.sym} 620 920 0 1 {name=l103 lab=VDDA}
-C {devices/lab_pin.sym} 620 950 0 1 {name=l104 lab=VDDA}
-T {L=0.5 for low leakage} 640 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 950 0 0 {name=NOPNNA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 920 0 1 {name=l105 lab=OPEN}
-C {devices/lab_pin.sym} 980 950 0 0 {name=l106 lab=GATEB}
-C {devices/lab_pin.sym} 1020 980 0 1 {name=l107 lab=VSSA}
-C {devices/lab_pin.sym} 1020 950 0 1 {name=l108 lab=VSSA}
-T {L=0.5 for low leakage} 1040 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 950 0 0 {name=NOPNNB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 920 0 1 {name=l109 lab=OPEN}
-C {devices/lab_pin.sym} 1380 950 0 0 {name=l110 lab=FOL}
-C {devices/lab_pin.sym} 1420 980 0 1 {name=l111 lab=VSSA}
-C {devices/lab_pin.sym} 1420 950 0 1 {name=l112 lab=VSSA}
-T {L=0.5 for low leakage} 1440 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 950 0 0 {name=NOPNPA L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 980 0 1 {name=l113 lab=nopn_m}
-C {devices/lab_pin.sym} 1780 950 0 0 {name=l114 lab=GATEB}
-C {devices/lab_pin.sym} 1820 920 0 1 {name=l115 lab=VDDA}
-C {devices/lab_pin.sym} 1820 950 0 1 {name=l116 lab=VDDA}
-T {stacked, twice the width} 1840 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 950 0 0 {name=NOPNPB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 980 0 1 {name=l117 lab=OPEN}
-C {devices/lab_pin.sym} 2180 950 0 0 {name=l118 lab=FOL}
-C {devices/lab_pin.sym} 2220 920 0 1 {name=l119 lab=nopn_m}
-C {devices/lab_pin.sym} 2220 950 0 1 {name=l120 lab=VDDA}
-T {stacked, twice the width} 2240 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 950 0 0 {name=IOPNN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 920 0 1 {name=l121 lab=OPENB}
-C {devices/lab_pin.sym} 2580 950 0 0 {name=l122 lab=OPEN}
-C {devices/lab_pin.sym} 2620 980 0 1 {name=l123 lab=VSSA}
-C {devices/lab_pin.sym} 2620 950 0 1 {name=l124 lab=VSSA}
-T {L=0.5 for low leakage} 2640 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 950 0 0 {name=IOPNP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 980 0 1 {name=l125 lab=OPENB}
-C {devices/lab_pin.sym} 2980 950 0 0 {name=l126 lab=OPEN}
-C {devices/lab_pin.sym} 3020 920 0 1 {name=l127 lab=VDDA}
-C {devices/lab_pin.sym} 3020 950 0 1 {name=l128 lab=VDDA}
-T {L=0.5 for low leakage} 3040 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=NKILNA L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1170 0 1 {name=l129 lab=KILL}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l130 lab=TRKD}
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l131 lab=nkil_m}
-C {devices/lab_pin.sym} 220 1200 0 1 {name=l132 lab=VSSA}
-T {stacked, twice the width} 240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=NKILNB L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l133 lab=nkil_m}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l134 lab=PDB}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l135 lab=VSSA}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l136 lab=VSSA}
-T {stacked, twice the width} 640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=NKILPA L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1230 0 1 {name=l137 lab=KILL}
-C {devices/lab_pin.sym} 980 1200 0 0 {name=l138 lab=TRKD}
-C {devices/lab_pin.sym} 1020 1170 0 1 {name=l139 lab=VDDA}
-C {devices/lab_pin.sym} 1020 1200 0 1 {name=l140 lab=VDDA}
-T {L=0.5 for low leakage} 1040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1200 0 0 {name=NKILPB L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1230 0 1 {name=l141 lab=KILL}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l142 lab=PDB}
-C {devices/lab_pin.sym} 1420 1170 0 1 {name=l143 lab=VDDA}
-C {devices/lab_pin.sym} 1420 1200 0 1 {name=l144 lab=VDDA}
-T {L=0.5 for low leakage} 1440 1240 0 0 0.2 0.2 {}
 T {Track entry delay} 160 1590 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1700 0 0 {name=RDL W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1670 0 1 {name=l145 lab=TRK}
@@ -232,150 +15,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1700 0 0 {name=CDL model=cap_mim_m3_1 W=17
 C {devices/lab_pin.sym} 600 1670 0 1 {name=l148 lab=TRKR}
 C {devices/lab_pin.sym} 600 1730 0 1 {name=l149 lab=VSSA}
 T {with RDL, about 70 ns at track entry, so INP has settled when TR1 opens} 640 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=IDL1N L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1670 0 1 {name=l150 lab=TRKRB}
-C {devices/lab_pin.sym} 980 1700 0 0 {name=l151 lab=TRKR}
-C {devices/lab_pin.sym} 1020 1730 0 1 {name=l152 lab=VSSA}
-C {devices/lab_pin.sym} 1020 1700 0 1 {name=l153 lab=VSSA}
-T {L=0.5 for low leakage} 1040 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1700 0 0 {name=IDL1P L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1730 0 1 {name=l154 lab=TRKRB}
-C {devices/lab_pin.sym} 1380 1700 0 0 {name=l155 lab=TRKR}
-C {devices/lab_pin.sym} 1420 1670 0 1 {name=l156 lab=VDDA}
-C {devices/lab_pin.sym} 1420 1700 0 1 {name=l157 lab=VDDA}
-T {L=0.5 for low leakage} 1440 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1700 0 0 {name=NDLNA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1670 0 1 {name=l158 lab=TRKD}
-C {devices/lab_pin.sym} 1780 1700 0 0 {name=l159 lab=HOLD}
-C {devices/lab_pin.sym} 1820 1730 0 1 {name=l160 lab=VSSA}
-C {devices/lab_pin.sym} 1820 1700 0 1 {name=l161 lab=VSSA}
-T {L=0.5 for low leakage} 1840 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1700 0 0 {name=NDLNB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1670 0 1 {name=l162 lab=TRKD}
-C {devices/lab_pin.sym} 2180 1700 0 0 {name=l163 lab=RESET}
-C {devices/lab_pin.sym} 2220 1730 0 1 {name=l164 lab=VSSA}
-C {devices/lab_pin.sym} 2220 1700 0 1 {name=l165 lab=VSSA}
-T {L=0.5 for low leakage} 2240 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1700 0 0 {name=NDLNC L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 1670 0 1 {name=l166 lab=TRKD}
-C {devices/lab_pin.sym} 2580 1700 0 0 {name=l167 lab=TRKRB}
-C {devices/lab_pin.sym} 2620 1730 0 1 {name=l168 lab=VSSA}
-C {devices/lab_pin.sym} 2620 1700 0 1 {name=l169 lab=VSSA}
-T {L=0.5 for low leakage} 2640 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1700 0 0 {name=NDLPA L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 1730 0 1 {name=l170 lab=ndl_m1}
-C {devices/lab_pin.sym} 2980 1700 0 0 {name=l171 lab=HOLD}
-C {devices/lab_pin.sym} 3020 1670 0 1 {name=l172 lab=VDDA}
-C {devices/lab_pin.sym} 3020 1700 0 1 {name=l173 lab=VDDA}
-T {stack of three} 3040 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1950 0 0 {name=NDLPB L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1980 0 1 {name=l174 lab=ndl_m2}
-C {devices/lab_pin.sym} 180 1950 0 0 {name=l175 lab=RESET}
-C {devices/lab_pin.sym} 220 1920 0 1 {name=l176 lab=ndl_m1}
-C {devices/lab_pin.sym} 220 1950 0 1 {name=l177 lab=VDDA}
-T {stack of three} 240 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1950 0 0 {name=NDLPC L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1980 0 1 {name=l178 lab=TRKD}
-C {devices/lab_pin.sym} 580 1950 0 0 {name=l179 lab=TRKRB}
-C {devices/lab_pin.sym} 620 1920 0 1 {name=l180 lab=ndl_m2}
-C {devices/lab_pin.sym} 620 1950 0 1 {name=l181 lab=VDDA}
-T {stack of three} 640 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1950 0 0 {name=IDL2N L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1920 0 1 {name=l182 lab=TRKDB}
-C {devices/lab_pin.sym} 980 1950 0 0 {name=l183 lab=TRKD}
-C {devices/lab_pin.sym} 1020 1980 0 1 {name=l184 lab=VSSA}
-C {devices/lab_pin.sym} 1020 1950 0 1 {name=l185 lab=VSSA}
-T {L=0.5 for low leakage} 1040 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1950 0 0 {name=IDL2P L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1980 0 1 {name=l186 lab=TRKDB}
-C {devices/lab_pin.sym} 1380 1950 0 0 {name=l187 lab=TRKD}
-C {devices/lab_pin.sym} 1420 1920 0 1 {name=l188 lab=VDDA}
-C {devices/lab_pin.sym} 1420 1950 0 1 {name=l189 lab=VDDA}
-T {L=0.5 for low leakage} 1440 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1950 0 0 {name=NPULNA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1920 0 1 {name=l190 lab=CLEAR}
-C {devices/lab_pin.sym} 1780 1950 0 0 {name=l191 lab=FOL}
-C {devices/lab_pin.sym} 1820 1980 0 1 {name=l192 lab=VSSA}
-C {devices/lab_pin.sym} 1820 1950 0 1 {name=l193 lab=VSSA}
-T {L=0.5 for low leakage} 1840 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1950 0 0 {name=NPULNB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1920 0 1 {name=l194 lab=CLEAR}
-C {devices/lab_pin.sym} 2180 1950 0 0 {name=l195 lab=TRKD}
-C {devices/lab_pin.sym} 2220 1980 0 1 {name=l196 lab=VSSA}
-C {devices/lab_pin.sym} 2220 1950 0 1 {name=l197 lab=VSSA}
-T {L=0.5 for low leakage} 2240 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1950 0 0 {name=NPULPA L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 1980 0 1 {name=l198 lab=npul_m}
-C {devices/lab_pin.sym} 2580 1950 0 0 {name=l199 lab=FOL}
-C {devices/lab_pin.sym} 2620 1920 0 1 {name=l200 lab=VDDA}
-C {devices/lab_pin.sym} 2620 1950 0 1 {name=l201 lab=VDDA}
-T {stacked, twice the width} 2640 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1950 0 0 {name=NPULPB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 1980 0 1 {name=l202 lab=CLEAR}
-C {devices/lab_pin.sym} 2980 1950 0 0 {name=l203 lab=TRKD}
-C {devices/lab_pin.sym} 3020 1920 0 1 {name=l204 lab=npul_m}
-C {devices/lab_pin.sym} 3020 1950 0 1 {name=l205 lab=VDDA}
-T {stacked, twice the width} 3040 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=NRLSNA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 2170 0 1 {name=l206 lab=RLS}
-C {devices/lab_pin.sym} 180 2200 0 0 {name=l207 lab=HOLD}
-C {devices/lab_pin.sym} 220 2230 0 1 {name=l208 lab=VSSA}
-C {devices/lab_pin.sym} 220 2200 0 1 {name=l209 lab=VSSA}
-T {L=0.5 for low leakage} 240 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=NRLSNB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2170 0 1 {name=l210 lab=RLS}
-C {devices/lab_pin.sym} 580 2200 0 0 {name=l211 lab=TRKD}
-C {devices/lab_pin.sym} 620 2230 0 1 {name=l212 lab=VSSA}
-C {devices/lab_pin.sym} 620 2200 0 1 {name=l213 lab=VSSA}
-T {L=0.5 for low leakage} 640 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=NRLSPA L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2230 0 1 {name=l214 lab=nrls_m}
-C {devices/lab_pin.sym} 980 2200 0 0 {name=l215 lab=HOLD}
-C {devices/lab_pin.sym} 1020 2170 0 1 {name=l216 lab=VDDA}
-C {devices/lab_pin.sym} 1020 2200 0 1 {name=l217 lab=VDDA}
-T {stacked, twice the width} 1040 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2200 0 0 {name=NRLSPB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2230 0 1 {name=l218 lab=RLS}
-C {devices/lab_pin.sym} 1380 2200 0 0 {name=l219 lab=TRKD}
-C {devices/lab_pin.sym} 1420 2170 0 1 {name=l220 lab=nrls_m}
-C {devices/lab_pin.sym} 1420 2200 0 1 {name=l221 lab=VDDA}
-T {stacked, twice the width} 1440 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=NRSWNA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2170 0 1 {name=l222 lab=RSWB}
-C {devices/lab_pin.sym} 1780 2200 0 0 {name=l223 lab=RESET}
-C {devices/lab_pin.sym} 1820 2230 0 1 {name=l224 lab=VSSA}
-C {devices/lab_pin.sym} 1820 2200 0 1 {name=l225 lab=VSSA}
-T {L=0.5 for low leakage} 1840 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 2200 0 0 {name=NRSWNB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 2170 0 1 {name=l226 lab=RSWB}
-C {devices/lab_pin.sym} 2180 2200 0 0 {name=l227 lab=RLS}
-C {devices/lab_pin.sym} 2220 2230 0 1 {name=l228 lab=VSSA}
-C {devices/lab_pin.sym} 2220 2200 0 1 {name=l229 lab=VSSA}
-T {L=0.5 for low leakage} 2240 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 2200 0 0 {name=NRSWPA L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 2230 0 1 {name=l230 lab=nrsw_m}
-C {devices/lab_pin.sym} 2580 2200 0 0 {name=l231 lab=RESET}
-C {devices/lab_pin.sym} 2620 2170 0 1 {name=l232 lab=VDDA}
-C {devices/lab_pin.sym} 2620 2200 0 1 {name=l233 lab=VDDA}
-T {stacked, twice the width} 2640 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2200 0 0 {name=NRSWPB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 2230 0 1 {name=l234 lab=RSWB}
-C {devices/lab_pin.sym} 2980 2200 0 0 {name=l235 lab=RLS}
-C {devices/lab_pin.sym} 3020 2170 0 1 {name=l236 lab=nrsw_m}
-C {devices/lab_pin.sym} 3020 2200 0 1 {name=l237 lab=VDDA}
-T {stacked, twice the width} 3040 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2450 0 0 {name=IRSWN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 2420 0 1 {name=l238 lab=RSW}
-C {devices/lab_pin.sym} 180 2450 0 0 {name=l239 lab=RSWB}
-C {devices/lab_pin.sym} 220 2480 0 1 {name=l240 lab=VSSA}
-C {devices/lab_pin.sym} 220 2450 0 1 {name=l241 lab=VSSA}
-T {L=0.5 for low leakage} 240 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2450 0 0 {name=IRSWP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2480 0 1 {name=l242 lab=RSW}
-C {devices/lab_pin.sym} 580 2450 0 0 {name=l243 lab=RSWB}
-C {devices/lab_pin.sym} 620 2420 0 1 {name=l244 lab=VDDA}
-C {devices/lab_pin.sym} 620 2450 0 1 {name=l245 lab=VDDA}
-T {L=0.5 for low leakage} 640 2490 0 0 0.2 0.2 {}
 T {Bias and tail} 160 2840 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2950 0 0 {name=MPB L=1 W=80 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 2980 0 1 {name=l246 lab=IB}
@@ -395,54 +34,6 @@ C {devices/lab_pin.sym} 980 2950 0 0 {name=l255 lab=IB}
 C {devices/lab_pin.sym} 1020 2920 0 1 {name=l256 lab=VDDA}
 C {devices/lab_pin.sym} 1020 2950 0 1 {name=l257 lab=VDDA}
 T {tail 40 uA} 1040 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2950 0 0 {name=NGANA L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2920 0 1 {name=l258 lab=STEERA}
-C {devices/lab_pin.sym} 1380 2950 0 0 {name=l259 lab=SELA}
-C {devices/lab_pin.sym} 1420 2980 0 1 {name=l260 lab=nga_m}
-C {devices/lab_pin.sym} 1420 2950 0 1 {name=l261 lab=VSSA}
-T {stacked, twice the width} 1440 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2950 0 0 {name=NGANB L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2920 0 1 {name=l262 lab=nga_m}
-C {devices/lab_pin.sym} 1780 2950 0 0 {name=l263 lab=PDB}
-C {devices/lab_pin.sym} 1820 2980 0 1 {name=l264 lab=VSSA}
-C {devices/lab_pin.sym} 1820 2950 0 1 {name=l265 lab=VSSA}
-T {stacked, twice the width} 1840 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 2950 0 0 {name=NGAPA L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 2980 0 1 {name=l266 lab=STEERA}
-C {devices/lab_pin.sym} 2180 2950 0 0 {name=l267 lab=SELA}
-C {devices/lab_pin.sym} 2220 2920 0 1 {name=l268 lab=VDDA}
-C {devices/lab_pin.sym} 2220 2950 0 1 {name=l269 lab=VDDA}
-T {L=0.5 for low leakage} 2240 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 2950 0 0 {name=NGAPB L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 2980 0 1 {name=l270 lab=STEERA}
-C {devices/lab_pin.sym} 2580 2950 0 0 {name=l271 lab=PDB}
-C {devices/lab_pin.sym} 2620 2920 0 1 {name=l272 lab=VDDA}
-C {devices/lab_pin.sym} 2620 2950 0 1 {name=l273 lab=VDDA}
-T {L=0.5 for low leakage} 2640 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2950 0 0 {name=NGBNA L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 2920 0 1 {name=l274 lab=STEERB}
-C {devices/lab_pin.sym} 2980 2950 0 0 {name=l275 lab=SELB}
-C {devices/lab_pin.sym} 3020 2980 0 1 {name=l276 lab=ngb_m}
-C {devices/lab_pin.sym} 3020 2950 0 1 {name=l277 lab=VSSA}
-T {stacked, twice the width} 3040 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3200 0 0 {name=NGBNB L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 3170 0 1 {name=l278 lab=ngb_m}
-C {devices/lab_pin.sym} 180 3200 0 0 {name=l279 lab=PDB}
-C {devices/lab_pin.sym} 220 3230 0 1 {name=l280 lab=VSSA}
-C {devices/lab_pin.sym} 220 3200 0 1 {name=l281 lab=VSSA}
-T {stacked, twice the width} 240 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3200 0 0 {name=NGBPA L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 3230 0 1 {name=l282 lab=STEERB}
-C {devices/lab_pin.sym} 580 3200 0 0 {name=l283 lab=SELB}
-C {devices/lab_pin.sym} 620 3170 0 1 {name=l284 lab=VDDA}
-C {devices/lab_pin.sym} 620 3200 0 1 {name=l285 lab=VDDA}
-T {L=0.5 for low leakage} 640 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3200 0 0 {name=NGBPB L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 3230 0 1 {name=l286 lab=STEERB}
-C {devices/lab_pin.sym} 980 3200 0 0 {name=l287 lab=PDB}
-C {devices/lab_pin.sym} 1020 3170 0 1 {name=l288 lab=VDDA}
-C {devices/lab_pin.sym} 1020 3200 0 1 {name=l289 lab=VDDA}
-T {L=0.5 for low leakage} 1040 3240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 3200 0 0 {name=MSWA L=1 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 3230 0 1 {name=l290 lab=CSA}
 C {devices/lab_pin.sym} 1380 3200 0 0 {name=l291 lab=STEERA}
@@ -465,14 +56,9 @@ T {800 um2 for 0.55 mV offset sigma, body on VDDA lifts CSA above N1 with CH at 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3700 0 0 {name=MA2 L=4 W=200 nf=1 mult=1 ad=58 as=58 pd=400.58 ps=400.58 nrd=0.0014 nrs=0.0014 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 3730 0 1 {name=l302 lab=O}
 C {devices/lab_pin.sym} 580 3700 0 0 {name=l303 lab=INN}
-C {devices/lab_pin.sym} 620 3670 0 1 {name=l304 lab=SA2}
+C {devices/lab_pin.sym} 620 3670 0 1 {name=l304 lab=CSA}
 C {devices/lab_pin.sym} 620 3700 0 1 {name=l305 lab=VDDA}
 T {matched to MA1} 640 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 3700 0 0 {name=ROFF W=2.85 L=1.25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 3670 0 1 {name=l306 lab=CSA}
-C {devices/lab_pin.sym} 1000 3730 0 1 {name=l307 lab=SA2}
-C {devices/lab_pin.sym} 980 3700 0 0 {name=l308 lab=VSSA}
-T {arming threshold 3.2 to 7.1 mV at ss and -20 C, 4.0 to 8.3 mV at 85 C over mismatch} 1040 3740 0 0 0.2 0.2 {}
 T {Stage B} 160 4090 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 4200 0 0 {name=MB1 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 4230 0 1 {name=l309 lab=N1}
@@ -567,12 +153,12 @@ C {devices/lab_pin.sym} 580 5950 0 0 {name=l366 lab=SG}
 C {devices/lab_pin.sym} 620 5980 0 1 {name=l367 lab=MID}
 C {devices/lab_pin.sym} 620 5950 0 1 {name=l368 lab=VSSA}
 T {sink, 3 uA at 0.2 V overdrive, lvt as MD} 640 5990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 5950 0 0 {name=MS2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 5950 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 5920 0 1 {name=l369 lab=MID}
-C {devices/lab_pin.sym} 980 5950 0 0 {name=l370 lab=TRK}
+C {devices/lab_pin.sym} 980 5950 0 0 {name=l370 lab=SINKON}
 C {devices/lab_pin.sym} 1020 5980 0 1 {name=l371 lab=VSSA}
 C {devices/lab_pin.sym} 1020 5950 0 1 {name=l372 lab=VSSA}
-T {series switch, open in hold} 1040 5990 0 0 0.2 0.2 {}
+T {off while the sink is idle, so idle track leaks through a stack} 1040 5990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 5950 0 0 {name=TMIDN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 5920 0 1 {name=l373 lab=MID}
 C {devices/lab_pin.sym} 1380 5950 0 0 {name=l374 lab=FOL}
@@ -639,12 +225,12 @@ C {devices/lab_pin.sym} 180 6950 0 0 {name=l412 lab=SG}
 C {devices/lab_pin.sym} 220 6980 0 1 {name=l413 lab=VSSA}
 C {devices/lab_pin.sym} 220 6950 0 1 {name=l414 lab=VSSA}
 T {ten times the diode W/L, lvt as MD} 240 6990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 6950 0 0 {name=MCL L=2.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 6950 0 0 {name=MCL L=2.6 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 6980 0 1 {name=l415 lab=X}
 C {devices/lab_pin.sym} 580 6950 0 0 {name=l416 lab=IB}
 C {devices/lab_pin.sym} 620 6920 0 1 {name=l417 lab=VDDA}
 C {devices/lab_pin.sym} 620 6950 0 1 {name=l418 lab=VDDA}
-T {about 30 nA, trips near 4 nA of sink current} 640 6990 0 0 0.2 0.2 {}
+T {about 60 nA, so PEAK recovers within 0.2 us} 640 6990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 6950 0 0 {name=MCX L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 6980 0 1 {name=l419 lab=X}
 C {devices/lab_pin.sym} 980 6950 0 0 {name=l420 lab=PDB}
@@ -663,18 +249,6 @@ C {devices/lab_pin.sym} 1780 6950 0 0 {name=l428 lab=X}
 C {devices/lab_pin.sym} 1820 6920 0 1 {name=l429 lab=VDDA}
 C {devices/lab_pin.sym} 1820 6950 0 1 {name=l430 lab=VDDA}
 T {L=0.5 for low leakage} 1840 6990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 6950 0 0 {name=IC2N L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 6920 0 1 {name=l431 lab=PEAK}
-C {devices/lab_pin.sym} 2180 6950 0 0 {name=l432 lab=XB}
-C {devices/lab_pin.sym} 2220 6980 0 1 {name=l433 lab=VSSA}
-C {devices/lab_pin.sym} 2220 6950 0 1 {name=l434 lab=VSSA}
-T {L=0.5 for low leakage} 2240 6990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 6950 0 0 {name=IC2P L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 6980 0 1 {name=l435 lab=PEAK}
-C {devices/lab_pin.sym} 2580 6950 0 0 {name=l436 lab=XB}
-C {devices/lab_pin.sym} 2620 6920 0 1 {name=l437 lab=VDDA}
-C {devices/lab_pin.sym} 2620 6950 0 1 {name=l438 lab=VDDA}
-T {L=0.5 for low leakage} 2640 6990 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 200 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -200 240 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -200 280 0 0 {name=p3 lab=INP}
@@ -682,7 +256,146 @@ C {devices/opin.sym} -200 320 0 0 {name=p4 lab=OUT}
 C {devices/ipin.sym} -200 360 0 0 {name=p5 lab=GATE}
 C {devices/ipin.sym} -200 400 0 0 {name=p6 lab=HOLD}
 C {devices/ipin.sym} -200 440 0 0 {name=p7 lab=RESET}
+C {devices/ipin.sym} -200 600 0 0 {name=p11 lab=ARM}
 C {devices/opin.sym} -200 480 0 0 {name=p8 lab=PEAK}
 C {devices/ipin.sym} -200 520 0 0 {name=p9 lab=PD}
 C {devices/ipin.sym} -200 560 0 0 {name=p10 lab=IB}
 T {Ports} -260 130 0 0 0.4 0.4 {}
+T {Control logic, kit standard cells on VDDA} 160 90 0 0 0.4 0.4 {}
+C {sky130_stdcells/inv_1.sym} 300 250 0 0 {name=XUPD VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 260 250 0 0 {name=l1001 lab=PD}
+C {devices/lab_pin.sym} 340 250 0 1 {name=l1002 lab=PDB}
+T {power-down, active low} 340 290 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 750 250 0 0 {name=XUTRK VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 690 230 0 0 {name=l1003 lab=HOLD}
+C {devices/lab_pin.sym} 690 270 0 0 {name=l1004 lab=RESET}
+C {devices/lab_pin.sym} 810 250 0 1 {name=l1005 lab=TRK}
+T {track or gate closed} 790 290 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 250 0 0 {name=XUFOL VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1160 250 0 0 {name=l1006 lab=TRK}
+C {devices/lab_pin.sym} 1240 250 0 1 {name=l1007 lab=FOL}
+T {follower: hold or reset} 1240 290 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_1.sym} 1650 250 0 0 {name=XUSELB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1590 210 0 0 {name=l1008 lab=GATE}
+C {devices/lab_pin.sym} 1590 250 0 0 {name=l1009 lab=HOLD}
+C {devices/lab_pin.sym} 1590 290 0 0 {name=l1010 lab=RESET}
+C {devices/lab_pin.sym} 1710 250 0 1 {name=l1011 lab=SELB}
+T {tail to stage B while the gate is closed} 1690 290 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2100 250 0 0 {name=XUSELA VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2060 250 0 0 {name=l1012 lab=SELB}
+C {devices/lab_pin.sym} 2140 250 0 1 {name=l1013 lab=SELA}
+T {} 2140 290 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2550 250 0 0 {name=XUHOLDB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2510 250 0 0 {name=l1014 lab=HOLD}
+C {devices/lab_pin.sym} 2590 250 0 1 {name=l1015 lab=HOLDB}
+T {} 2590 290 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 300 550 0 0 {name=XUGRD VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 240 530 0 0 {name=l1016 lab=HOLDB}
+C {devices/lab_pin.sym} 240 570 0 0 {name=l1017 lab=RESET}
+C {devices/lab_pin.sym} 360 550 0 1 {name=l1018 lab=GUARD}
+T {guard from OUT in hold} 340 590 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 750 550 0 0 {name=XUGRDB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 710 550 0 0 {name=l1019 lab=GUARD}
+C {devices/lab_pin.sym} 790 550 0 1 {name=l1020 lab=GUARDB}
+T {} 790 590 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 550 0 0 {name=XUGATEB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1160 550 0 0 {name=l1021 lab=GATE}
+C {devices/lab_pin.sym} 1240 550 0 1 {name=l1022 lab=GATEB}
+T {} 1240 590 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1650 550 0 0 {name=XUOPEN VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1590 530 0 0 {name=l1023 lab=GATEB}
+C {devices/lab_pin.sym} 1590 570 0 0 {name=l1024 lab=FOL}
+C {devices/lab_pin.sym} 1710 550 0 1 {name=l1025 lab=OPEN}
+T {INN on INP only in open track} 1690 590 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2100 550 0 0 {name=XUOPENB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2060 550 0 0 {name=l1026 lab=OPEN}
+C {devices/lab_pin.sym} 2140 550 0 1 {name=l1027 lab=OPENB}
+T {} 2140 590 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 2550 550 0 0 {name=XUKILL VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2490 530 0 0 {name=l1028 lab=TRKD}
+C {devices/lab_pin.sym} 2490 570 0 0 {name=l1029 lab=PDB}
+C {devices/lab_pin.sym} 2610 550 0 1 {name=l1030 lab=KILL}
+T {sink gate held at VSSA outside track} 2590 590 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 300 850 0 0 {name=XUTRKRB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 260 850 0 0 {name=l1031 lab=TRKR}
+C {devices/lab_pin.sym} 340 850 0 1 {name=l1032 lab=TRKRB}
+T {end of the track-entry delay} 340 890 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_1.sym} 750 850 0 0 {name=XUTRKD VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 690 810 0 0 {name=l1033 lab=HOLD}
+C {devices/lab_pin.sym} 690 850 0 0 {name=l1034 lab=RESET}
+C {devices/lab_pin.sym} 690 890 0 0 {name=l1035 lab=TRKRB}
+C {devices/lab_pin.sym} 810 850 0 1 {name=l1036 lab=TRKD}
+T {delayed track} 790 890 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 850 0 0 {name=XUTRKDB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1160 850 0 0 {name=l1037 lab=TRKD}
+C {devices/lab_pin.sym} 1240 850 0 1 {name=l1038 lab=TRKDB}
+T {} 1240 890 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1650 850 0 0 {name=XUCLEAR VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1590 830 0 0 {name=l1039 lab=FOL}
+C {devices/lab_pin.sym} 1590 870 0 0 {name=l1040 lab=TRKD}
+C {devices/lab_pin.sym} 1710 850 0 1 {name=l1041 lab=CLEAR}
+T {discharges O before it joins the sink gate} 1690 890 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2100 850 0 0 {name=XURLS VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2040 830 0 0 {name=l1042 lab=HOLD}
+C {devices/lab_pin.sym} 2040 870 0 0 {name=l1043 lab=TRKD}
+C {devices/lab_pin.sym} 2160 850 0 1 {name=l1044 lab=RLS}
+T {} 2140 890 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2550 850 0 0 {name=XURSWB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2490 830 0 0 {name=l1045 lab=RESET}
+C {devices/lab_pin.sym} 2490 870 0 0 {name=l1046 lab=RLS}
+C {devices/lab_pin.sym} 2610 850 0 1 {name=l1047 lab=RSWB}
+T {reset switch opens after the delay} 2590 890 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 300 1150 0 0 {name=XURSW VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 260 1150 0 0 {name=l1048 lab=RSWB}
+C {devices/lab_pin.sym} 340 1150 0 1 {name=l1049 lab=RSW}
+T {} 340 1190 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 750 1150 0 0 {name=XUSTEERA VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 690 1130 0 0 {name=l1050 lab=SELA}
+C {devices/lab_pin.sym} 690 1170 0 0 {name=l1051 lab=PDB}
+C {devices/lab_pin.sym} 810 1150 0 1 {name=l1052 lab=STEERA}
+T {tail steering to stage A} 790 1190 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 1200 1150 0 0 {name=XUSTEERB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 1130 0 0 {name=l1053 lab=SELB}
+C {devices/lab_pin.sym} 1140 1170 0 0 {name=l1054 lab=PDB}
+C {devices/lab_pin.sym} 1260 1150 0 1 {name=l1055 lab=STEERB}
+T {tail steering to stage B} 1240 1190 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1650 1150 0 0 {name=XUPEAK VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1610 1150 0 0 {name=l1056 lab=XB}
+C {devices/lab_pin.sym} 1690 1150 0 1 {name=l1057 lab=PEAK}
+T {PEAK low while the sink conducts} 1690 1190 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 2100 1150 0 0 {name=XUSINK VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2040 1130 0 0 {name=l1058 lab=XB}
+C {devices/lab_pin.sym} 2040 1170 0 0 {name=l1059 lab=TRK}
+C {devices/lab_pin.sym} 2160 1150 0 1 {name=l1060 lab=SINKON}
+T {sink stack on only while the comparator sees conduction} 2140 1190 0 0 0.2 0.2 {}
+T {Arming charge} 160 1600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1750 0 0 {name=MPA L=5 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1780 0 1 {name=l1061 lab=ARMN}
+C {devices/lab_pin.sym} 180 1750 0 0 {name=l1062 lab=IB}
+C {devices/lab_pin.sym} 220 1720 0 1 {name=l1063 lab=VDDA}
+C {devices/lab_pin.sym} 220 1750 0 1 {name=l1064 lab=VDDA}
+T {about 150 nA from IB, long for matching} 240 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1750 0 0 {name=MNAD L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1720 0 1 {name=l1065 lab=ARMN}
+C {devices/lab_pin.sym} 580 1750 0 0 {name=l1066 lab=ARMN}
+C {devices/lab_pin.sym} 620 1780 0 1 {name=l1067 lab=VSSA}
+C {devices/lab_pin.sym} 620 1750 0 1 {name=l1068 lab=VSSA}
+T {diode, matched to MNA} 640 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=MNA L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1720 0 1 {name=l1069 lab=ANODE}
+C {devices/lab_pin.sym} 980 1750 0 0 {name=l1070 lab=ARMN}
+C {devices/lab_pin.sym} 1020 1780 0 1 {name=l1071 lab=VSSA}
+C {devices/lab_pin.sym} 1020 1750 0 1 {name=l1072 lab=VSSA}
+T {arming current, a fixed charge in the ARM pulse} 1040 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1750 0 0 {name=MNAS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1720 0 1 {name=l1073 lab=CH}
+C {devices/lab_pin.sym} 1380 1750 0 0 {name=l1074 lab=ARM}
+C {devices/lab_pin.sym} 1420 1780 0 1 {name=l1075 lab=ANODE}
+C {devices/lab_pin.sym} 1420 1750 0 1 {name=l1076 lab=VSSA}
+T {small switch, little injection onto CH} 1440 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1750 0 0 {name=MSGP L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1720 0 1 {name=l1077 lab=SG}
+C {devices/lab_pin.sym} 1780 1750 0 0 {name=l1078 lab=ARMN}
+C {devices/lab_pin.sym} 1820 1780 0 1 {name=l1079 lab=VSSA}
+C {devices/lab_pin.sym} 1820 1750 0 1 {name=l1080 lab=VSSA}
+T {about 40 nA pull-down holds the idle sink gate low} 1840 1790 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 220 -80 220 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 240 -80 240 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDDA dir=inout}
 L 4 -100 0 -80 0 {}
 T {VDDA} -75 -6 0 0 0.2 0.2 {}
@@ -29,14 +29,17 @@ T {HOLD} -75 94 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=RESET dir=in}
 L 4 -100 120 -80 120 {}
 T {RESET} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=PEAK dir=out}
+B 5 -102.5 137.5 -97.5 142.5 {name=ARM dir=in}
 L 4 -100 140 -80 140 {}
-T {PEAK} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=PD dir=in}
+T {ARM} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=PEAK dir=out}
 L 4 -100 160 -80 160 {}
-T {PD} -75 154 0 0 0.2 0.2 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=IB dir=in}
+T {PEAK} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=PD dir=in}
 L 4 -100 180 -80 180 {}
-T {IB} -75 174 0 0 0.2 0.2 {}
-T {@symname} -60 225 0 0 0.25 0.25 {}
+T {PD} -75 174 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=IB dir=in}
+L 4 -100 200 -80 200 {}
+T {IB} -75 194 0 0 0.2 0.2 {}
+T {@symname} -60 245 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
