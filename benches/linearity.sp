@@ -21,8 +21,8 @@ rreset reset_src reset 1k
 rgate gate_src gate 1k
 rhold hold_src hold 1k
 
-* Arming charge 0.3 us into track
-varm arm_src 0 pwl(0 0 1.3u 0 1.302u {vdd} 1.4u {vdd} 1.402u 0)
+* Arming charge 0.5 us into track
+varm arm_src 0 pwl(0 0 1.5u 0 1.502u {vdd} 1.6u {vdd} 1.602u 0)
 rarm arm_src arm 1k
 vlo lo 0 0
 xch vdda 0 in iref out lo lo gate hold reset arm peak jp_channel

@@ -12,7 +12,7 @@ cout out 0 2p
 .subckt pulse_source out
 .param tau=250n
 bshape shape 0 v = {vbl}
-+ - (time > 3u && time < 9.9u ? min({slope}*(time-3u), 12m) : 0)
++ - (time > 3.2u && time < 9.9u ? min({slope}*(time-3.2u), 12m) : 0)
 + - (time > 13u ? 0.05*pow((time-13u)/{tau},4)*exp(4-(time-13u)/{tau}) : 0)/256
 + - (time > 27u ? 0.45*pow((time-27u)/{tau},4)*exp(4-(time-27u)/{tau}) : 0)/256
 * Model a Sallen-Key output, inductive up to a few kilohms
@@ -24,15 +24,15 @@ cwire out 0 0.2p
 
 xsource inp pulse_source
 
-* Sequence as the controller does: ARM takes the arming charge off CH 0.2 us into track, PEAK is
-* ignored for 0.5 us, and the first rise of PEAK after a fall closes GATE 150 ns later.
+* Sequence as the controller does: ARM takes the arming charge off CH 0.5 us into track, PEAK is
+* ignored for 1 us, and the first rise of PEAK after a fall closes GATE 150 ns later.
 * RESET falls as GATE rises, as in the controller's move from reset to track.
 vwindow window 0 pwl(0 0 2u 0 2.01u 1 9.9u 1 9.91u 0 12u 0 12.01u 1 24.1u 1 24.11u 0 26.2u 0 26.21u 1)
 vholdwin holdwin 0 pwl(0 0 12u 0 12.01u 1 24.2u 1 24.21u 0 26u 0 26.01u 1 38.4u 1 38.41u 0)
 vrstwin rstwin 0 pwl(0 1 2u 1 2.01u 0 10u 0 10.01u 1 12u 1 12.01u 0 24.2u 0 24.21u 1 26.2u 1 26.21u 0)
 aadc [peak window holdwin rstwin] [peakd windowd holdwind resetd] adc
 .model adc adc_bridge(in_low=0.4 in_high=0.6)
-vblank blank 0 pwl(0 0 2.5u 0 2.51u 1 9.9u 1 9.91u 0 12.5u 0 12.51u 1 24.1u 1 24.11u 0 26.7u 0 26.71u 1)
+vblank blank 0 pwl(0 0 3.01u 0 3.02u 1 9.9u 1 9.91u 0 13.01u 0 13.02u 1 24.1u 1 24.11u 0 27.21u 0 27.22u 1)
 aadcb [blank] [blankd] adc
 ainv peakd peakn inv
 .model inv d_inverter(rise_delay=1n fall_delay=1n)
@@ -58,7 +58,7 @@ chgate gate 0 50f
 rhold holdi hold 1k
 chhold hold 0 50f
 rreset reseti reset 1k
-varmsrc armi 0 pwl(0 0 2.21u 0 2.212u {vdd} 2.31u {vdd} 2.312u 0 12.21u 0 12.212u {vdd} 12.31u {vdd} 12.312u 0 26.41u 0 26.412u {vdd} 26.51u {vdd} 26.512u 0)
+varmsrc armi 0 pwl(0 0 2.510u 0 2.512u {vdd} 2.610u {vdd} 2.612u 0 12.510u 0 12.512u {vdd} 12.610u {vdd} 12.612u 0 26.710u 0 26.712u {vdd} 26.810u {vdd} 26.812u 0)
 rarm armi arm 1k
 chreset reset 0 50f
 
@@ -73,7 +73,7 @@ save v(inp) v(out) v(peak) v(hold) v(gate)
 tran 2n 39u
 
 echo "pdh_error: arming threshold from the ramp"
-meas tran tarm when v(peak)=0.9 fall=1 from=2.6u to=9.9u
+meas tran tarm when v(peak)=0.9 fall=1 from=3.1u to=9.9u
 meas tran varm find v(inp) at=tarm
 let threshold = 1000*(0.8 - varm)
 echo "threshold_mv = $&threshold"

@@ -363,18 +363,13 @@ C {sky130_stdcells/inv_1.sym} 1650 1150 0 0 {name=XUPEAK VGND=VSSA VNB=VSSA VPB=
 C {devices/lab_pin.sym} 1610 1150 0 0 {name=l1056 lab=XB}
 C {devices/lab_pin.sym} 1690 1150 0 1 {name=l1057 lab=PEAK}
 T {PEAK low while the sink conducts} 1690 1190 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} 2100 1150 0 0 {name=XUSINK VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2040 1130 0 0 {name=l1058 lab=XB}
-C {devices/lab_pin.sym} 2040 1170 0 0 {name=l1059 lab=TRK}
-C {devices/lab_pin.sym} 2160 1150 0 1 {name=l1060 lab=SINKON}
-T {sink stack on only while the comparator sees conduction} 2140 1190 0 0 0.2 0.2 {}
 T {Arming charge} 160 1600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1750 0 0 {name=MPA L=5 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1750 0 0 {name=MPA L=5 W=4.6 nf=1 mult=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0.063 nrs=0.063 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1780 0 1 {name=l1061 lab=ARMN}
 C {devices/lab_pin.sym} 180 1750 0 0 {name=l1062 lab=IB}
 C {devices/lab_pin.sym} 220 1720 0 1 {name=l1063 lab=VDDA}
 C {devices/lab_pin.sym} 220 1750 0 1 {name=l1064 lab=VDDA}
-T {about 150 nA from IB, long for matching} 240 1790 0 0 0.2 0.2 {}
+T {about 120 nA from IB, long for matching} 240 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1750 0 0 {name=MNAD L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1720 0 1 {name=l1065 lab=ARMN}
 C {devices/lab_pin.sym} 580 1750 0 0 {name=l1066 lab=ARMN}
@@ -399,3 +394,39 @@ C {devices/lab_pin.sym} 1780 1750 0 0 {name=l1078 lab=ARMN}
 C {devices/lab_pin.sym} 1820 1780 0 1 {name=l1079 lab=VSSA}
 C {devices/lab_pin.sym} 1820 1750 0 1 {name=l1080 lab=VSSA}
 T {about 40 nA pull-down holds the idle sink gate low} 1840 1790 0 0 0.2 0.2 {}
+C {sky130_stdcells/o21a_1.sym} 2100 1150 0 0 {name=XUSINK VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2020 1110 0 0 {name=l2001 lab=XB}
+C {devices/lab_pin.sym} 2020 1150 0 0 {name=l2002 lab=PUSH}
+C {devices/lab_pin.sym} 2020 1190 0 0 {name=l2003 lab=TRK}
+C {devices/lab_pin.sym} 2180 1150 0 1 {name=l2004 lab=SINKON}
+T {sink stack on while the comparator sees conduction or CH is being nulled} 2140 1190 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 300 1450 0 0 {name=XUARMQ VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 240 1430 0 0 {name=l2005 lab=RESET}
+C {devices/lab_pin.sym} 240 1470 0 0 {name=l2006 lab=ARMQB}
+C {devices/lab_pin.sym} 360 1450 0 1 {name=l2007 lab=ARMQ}
+T {armed latch, cleared by RESET} 340 1490 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 750 1450 0 0 {name=XUARMQB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 690 1430 0 0 {name=l2008 lab=ARM}
+C {devices/lab_pin.sym} 690 1470 0 0 {name=l2009 lab=ARMQ}
+C {devices/lab_pin.sym} 810 1450 0 1 {name=l2010 lab=ARMQB}
+T {set by ARM} 790 1490 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 1200 1450 0 0 {name=XUPUSH VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 1430 0 0 {name=l2011 lab=TRK}
+C {devices/lab_pin.sym} 1140 1470 0 0 {name=l2012 lab=ARMQB}
+C {devices/lab_pin.sym} 1260 1450 0 1 {name=l2013 lab=PUSH}
+T {push from track entry to ARM} 1240 1490 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1650 1450 0 0 {name=XUPUSHB VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1610 1450 0 0 {name=l2014 lab=PUSH}
+C {devices/lab_pin.sym} 1690 1450 0 1 {name=l2015 lab=PUSHB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1750 0 0 {name=MPP L=5 W=2.8 nf=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1780 0 1 {name=l2016 lab=PNODE}
+C {devices/lab_pin.sym} 2180 1750 0 0 {name=l2017 lab=IB}
+C {devices/lab_pin.sym} 2220 1720 0 1 {name=l2018 lab=VDDA}
+C {devices/lab_pin.sym} 2220 1750 0 1 {name=l2019 lab=VDDA}
+T {about 70 nA push, so the track loop nulls CH at a finite sink current} 2240 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 1750 0 0 {name=MPPS L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1780 0 1 {name=l2020 lab=CH}
+C {devices/lab_pin.sym} 2580 1750 0 0 {name=l2021 lab=PUSHB}
+C {devices/lab_pin.sym} 2620 1720 0 1 {name=l2022 lab=PNODE}
+C {devices/lab_pin.sym} 2620 1750 0 1 {name=l2023 lab=VDDA}
+T {high Vt and L=1: an hvt switch at L=0.5 leaks 37 nA into CH at ss, 85 C} 2640 1790 0 0 0.2 0.2 {}
