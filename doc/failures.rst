@@ -81,3 +81,14 @@ Operating point of the noise analysis
 -------------------------------------
 
 At ff the noise analysis's own operating point kept falling back to a transient one, although a plain .op of the same deck converged. Every MOS had nrd = nrs = 0, so BSIM4 gave each source and drain resistor node a conductance of 1e3 S in the noise analysis, which then shared a matrix with the gigaohm nodes of the hold capacitor and the logic stacks, and Newton could not meet the tolerance. Every MOS now has nrd = nrs = 0.29/W. The noise analysis converges at every corner, and the ENC is 363 e at ff and 290 e at tt (noise bench, schematic). The earlier ff figure of 196 e had come from the wrong operating point.
+
+Arming threshold against the gain and the noise
+-----------------------------------------------
+
+The arming threshold was a current times a res_high_po resistor in one source of stage A. It rose with the resistor corner while the gain fell with the capacitor corner, and over 30 mismatch samples at tt it spread from 3.6 to 7.8 mV (pdh_error bench, schematic, tt at -20 C), so at ff a few samples sat within two sigma of the noise. The threshold is now a fixed charge taken off CH, which follows the MIM capacitors as the gain does. Three schemes were tried, each in scratch runs of the core with the pdh_error stimulus and 30 mismatch samples at tt:
+
+1. A counted charge alone. An IB mirror pulls about 200 nA from CH while the controller's ARM output is high, and the offset resistor is gone. The threshold spread 0.98 mV rms (7.9 to 11.1 mV), because stage A's own offset (0.88 mV rms, measured as OUT against INP in reset) adds to the charge one for one.
+2. The counted charge with stage A twice as wide (400/4) and a longer load (32/16). The spread fell to 0.52 mV rms, but the pair's gate capacitance, which hangs on CH, grew to about 3 pF, so the threshold no longer followed the MIM corner and came out near 0.3 mV in one nominal run at ff.
+3. The counted charge after a null. From track entry until ARM, a push current of about 70 nA flows into CH and the track loop holds CH where the sink takes exactly that current, which puts stage A's offset into CH. ARM then stops the push and takes the counted charge, so the offset cancels as it does in hold. The spread is 0.34 mV rms at ss, -20 C (6.9 to 8.1 mV), and the nominal thresholds are 8.2 mV at tt, 6.8 mV at ss, -20 C, 8.0 mV at ss, 85 C and 9.6 mV at ff. This scheme went in.
+
+On the way, three more faults turned up. Switching the arming mirror's gate shared the diode's charge with the large output gate, so the current took about 1 us to build and a 100 ns pulse delivered a third of its charge; the switch now sits in the drain. The idle sink gate rested at about 0.1 V, where the lvt sink leaked enough to lower CH by 1.8 to 3.6 mV in 10 us at ff, 85 C. The sink's lower device is now on only while the comparator sees conduction or the null runs, which brings the creep to 0.2 mV in 10 us at ff (nominal scratch runs). And an hvt push switch of L = 0.5 um leaked 37 nA into CH at ss, 85 C with CH at 0.2 V, which raised the held 18 fC value by 12 mV over 2.5 us of hold; at L = 1 um it leaks under 1 fA in the same operating point.
