@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The specification's ranges allow process, supply and temperature to cross in ways that the three sign-off corners do not cover. The runs below were made once, outside CI, with ``signoff sim signoff/jinpeak.toml BENCH --corner CORNER --at KEY=VALUE`` on the schematic netlists. Passives against transistors (the resistor and capacitor corners crossed with the process corner) have not been run.
+The specification's ranges allow process, supply and temperature to cross in ways that the three sign-off corners do not cover. The runs below were made once, outside CI, on the schematic netlists: those of the first table with ``signoff sim signoff/jinpeak.toml BENCH --corner CORNER --at KEY=VALUE`` before the peak detector's arming was changed, and those of the later tables on 2026-12-23 with the repaired peak detector, through a scratch configuration that adds the crossed corners to a copy of signoff/jinpeak.toml (it is not part of the project, because every row would otherwise run at them in CI).
 
 .. list-table::
    :header-rows: 1
@@ -56,3 +56,110 @@ The specification's ranges allow process, supply and temperature to cross in way
      - met, baseline off
 
 V_BL leaves its 0.80 V at the crossed corners, because its resistor and the process move it in opposite directions with temperature. At ss, 85 C, 1.62 V the channel's baseline is 0.888 V, which still leaves the Sallen-Key inputs and the peak detector enough headroom in the function bench.
+
+Passives against transistors
+----------------------------
+
+The kit moves its resistors and its MIM capacitors together (both high or both low). The crossed corners below put them against the process corner: tt with both high and with both low, ss (1.62 V, -20 C) with both low, ff (1.98 V, 85 C) with both high, and ss at -20 C with 1.98 V and both high (slow and cold at the high supply).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - csa_loop (phase margin, B step)
+     - shaper_loop (worst margin, peaking time)
+     - pdh_loop (worst margin)
+     - function (gain, false VALID, 1 fC after idle track)
+     - operating_point (V_BL, node A)
+   * - tt, res and cap high
+     - 98.9 deg, 20.1 mV/fC
+     - 86.0 deg, 1.28 us
+     - 64.3 deg
+     - 22.0 mV/fC, none, caught
+     - 0.883 V, 1.174 V
+   * - tt, res and cap low
+     - 97.7 deg, 27.6 mV/fC
+     - 78.3 deg, 0.77 us
+     - 61.4 deg
+     - 29.6 mV/fC, none, caught
+     - 0.711 V, 1.181 V
+   * - ss, res and cap low
+     - 98.5 deg, 27.3 mV/fC
+     - 79.1 deg, 0.74 us
+     - 58.1 deg
+     - 28.3 mV/fC, none, caught
+     - 0.635 V, 0.894 V
+   * - ff, res and cap high
+     - 98.6 deg, 19.9 mV/fC
+     - 84.4 deg, 1.35 us
+     - 61.0 deg
+     - 21.8 mV/fC, none, caught
+     - 0.986 V, 1.472 V
+   * - ss, -20 C, 1.98 V, res and cap high
+     - 96.7 deg, 20.1 mV/fC
+     - 87.2 deg, 1.23 us
+     - 62.5 deg
+     - 22.0 mV/fC, none, caught
+     - 0.816 V, 1.199 V
+
+Every loop keeps at least 58 degrees and the function bench's gain stays within the 20 to 30 mV/fC of the gain row. The peaking time follows the product of the poly resistors and the MIM capacitors, from 0.74 us with both low to 1.35 us with both high.
+
+V_BL is the reference current times a res_high_po resistor, so it follows the resistor corner: 0.635 V at ss with the passives low and 0.986 V at ff with them high. The start-up bench holds its independent operating point to V_BL within 50 mV of 0.8 V, so it printed no start-up figure at the four crossings where V_BL leaves that window. Its logs show every bias current inside its 2 % band for good within 0.11 us of the power-down release there.
+
+The linearity bench was run at the three crossings with the lowest and highest V_BL:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Baseline
+     - INL
+     - Row
+   * - ss, res and cap low
+     - 0.635 V
+     - -4.30 %
+     - missed
+   * - tt, res and cap low
+     - 0.710 V
+     - -0.65 %
+     - met
+   * - ff, res and cap high
+     - 0.978 V
+     - -0.19 %
+     - met
+
+At ss with the passives low, the low baseline meets the highest gain, because the low capacitor corner raises the gain while the low resistor corner lowers V_BL. A 20 fC pulse then takes the shaper output down to about 0.07 V, below the peak detector's range, and the held peak compresses. This case is listed in signoff/pending.
+
+Sallen-Key headroom
+-------------------
+
+The operating_point bench prints the drain-source voltage of each Sallen-Key OTA's tail source at the baseline, the headroom that a high V_BL takes away. The least is 358 mV, at ss, 85 C, 1.62 V, where V_BL is 0.901 V. That leaves 158 mV above the 0.2 V that a saturated current source needs. With the passives crossed the least is 412 mV (ss, res and cap low), and at ff, 85 C, 1.62 V it is 649 mV. V_BL is therefore kept as it is, and no window is set on it beyond the start-up bench's.
+
+Mismatch outside the peak detector
+----------------------------------
+
+The operating_point bench was run with 30 fixed-seed mismatch samples at ss and at ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Node A
+     - Headroom of A above 0.83 V
+     - Headroom of A below VDDA - 0.4 V
+     - Baseline minus V_BL
+     - Sallen-Key tail
+   * - ss, 1.62 V, -20 C
+     - 0.781 to 0.899 V
+     - -49 to +69 mV
+     - 321 to 439 mV
+     - -62 to +69 mV (31 mV rms)
+     - 226 to 286 mV
+   * - ff, 1.98 V, 85 C
+     - 1.048 to 1.494 V
+     - 218 to 664 mV
+     - 86 to 532 mV
+     - -62 to +67 mV (31 mV rms)
+     - 968 to 1012 mV
+
+The baseline moves by up to 69 mV from V_BL with the two OTAs' offsets. The peak detector's reset joins CH to the actual baseline, so the offset itself does not reach the held value, but it takes the same amount off the range at the low end. At ss, some samples put node A up to 49 mV below the 0.83 V that leaves room for a 20 fC swing above the sink cascode's floor. Both are listed in signoff/pending.

@@ -98,10 +98,75 @@ These cases were found later by reading the plan and the specification, and each
    * - S4
      - A 0.5 fC pulse at ss could stay below an arming threshold of up to 11 mV, and the linearity bench would not notice.
      - medium
-     - The threshold is set near 6 mV by an offset resistor in stage A, with a spread of about 0.6 mV.
+     - The threshold was set near 6 mV by an offset resistor in stage A. It is now a counted charge taken off CH after a null of the track loop (D1 below).
      - linearity bench fails when PEAK does not fall at any charge, 0.5 fC included; pdh_error fails any sample whose threshold lies outside 3 to 9 mV
    * - S5
      - VALID rose on the same clock as HOLD, while OUT still slewed from the old baseline to the held peak.
      - medium
      - VALID rises three clocks (150 ns) after HOLD, and HOLD_CYCLES is clamped to at least five clocks.
      - function bench, which reads OUT at the rise of VALID and fails when OUT moves by more than 1 mV before VALID ends
+
+Review of the first channel
+---------------------------
+
+The channel as first built, every row met at tt, ss and ff on the schematic, was reviewed again by reading its netlists, benches and waveforms and by running held-out cases with the controller acting. The revised plan was then read once more (D1a, D6 to D9). The figures in the failing cases are the reviewers'. The figures in the last column come from the benches named there, on the schematic unless the entry says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The arming threshold fired on noise at ff. It was a current times a poly resistor, so it rose with the resistor corner while the gain fell with the capacitor corner, and at ff two or three of 60 samples put it under 3 mV, within two sigma of the shaper output's noise.
+     - high
+     - The threshold is a counted charge taken off CH. From track entry the track loop nulls CH at a small push current, which puts stage A's offset into CH, then the controller's ARM pulse (two clocks) stops the push and an IB mirror takes the charge. The offset resistor is gone.
+     - RESULT_D1
+   * - D1a
+     - A threshold that follows temperature alone cannot fit D1's window at every corner. The window narrows most at ss, 85 C.
+     - high
+     - The counted charge follows the MIM capacitors, as the gain does. Measured at ss, 85 C the shaper output's noise is 1.13 mV rms (noise bench, schematic), so the window there is 5.6 to 8.8 mV rather than the 8.4 to 8.7 mV first estimated.
+     - RESULT_D1A
+   * - D2
+     - Under the controller's own timing the held value was short at small charges, because the sink kept conducting after the peak, and the linearity and pdh_error benches held the gate open on a PWL for 1.5 us past the peak, which the controller never does.
+     - medium
+     - The linearity and pdh_error benches run with the controller's sequence, and linearity prints the held minus the shaper peak at each charge.
+     - RESULT_D2
+   * - D3
+     - The leaf schematics were grids of devices joined only by net labels.
+     - high
+     - Each leaf is drawn as a circuit, with wires, the signal from left to right and supplies at the top and bottom.
+     - netgen, run once when each schematic was redrawn, on the old and the new netlist of jp_ota, jp_csa, jp_bias and jp_pdh_core (the core's kit cells at transistor level): each printed "Circuits match uniquely" with no property error, and the sorted device lines are identical
+   * - D4
+     - The charge amplifier's feedback saturates at 100 to 200 pA, so the largest leakage and the largest rate of full-scale pulses are not stated.
+     - medium
+     - The model gives the largest leakage and rate from the recovery current in a block simulation, and the datasheet states them.
+     - not covered yet: the model and the datasheet are not built (listed in signoff/pending)
+   * - D5
+     - V_BL is a current times a poly resistor and moves with the resistor corner and temperature, which narrows the Sallen-Key input headroom at the low supply.
+     - low
+     - No change to the circuit. The headroom that remains at the worst crossing is recorded.
+     - operating_point bench and the crossing runs in doc/crossings.rst: the least Sallen-Key tail voltage is 358 mV, at ss, 85 C, 1.62 V with V_BL at 0.901 V. At ss with the passives low V_BL falls to 0.635 V and the INL to -4.30 %, which is listed in signoff/pending
+   * - D6
+     - Each refresh blinded the channel for its 0.5 us reset and the lead a pulse needs to fall by the threshold, 6 % of pulses at tt, and the idle-track creep through the lvt sink forced a refresh every 10 us.
+     - high
+     - The refresh reset lasts three clocks, and the sink's lower device is off while the sink is idle, which cuts the creep to about 0.2 mV in 10 us at ff, so the refresh comes after 100 us of idle track.
+     - RESULT_D6
+   * - D7
+     - The wakeup bench made its own resets from a PWL source, so its figure was not the controller's, and WAKE_CYCLES of 1023 put the first reset at 51 us.
+     - medium
+     - The wakeup bench runs with the controller, and WAKE_CYCLES is clamped to WAKE_MIN..WAKE_MAX.
+     - RESULT_D7
+   * - D8
+     - No model figure can catch a circuit fault, and the model must read the baseline one hold offset below V_BL.
+     - medium
+     - Rows bound the model's own gain, INL and ENC, and the model takes the hold offset from the core's block run.
+     - not covered yet: the model is not built (listed in signoff/pending)
+   * - D9
+     - With the controller counted, the power-down budget exceeds its row: the clock-gate cell, a buffer on CLK and 31 flops' leakage.
+     - medium
+     - The budget is 0.4 uA analog, 0.7 uA clock path and 0.8 uA controller, with the clock-gate cell driven straight from CLK.
+     - not covered yet: the routed controller is not in the power bench (listed in signoff/pending)
