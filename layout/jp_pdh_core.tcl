@@ -1,0 +1,394 @@
+# Peak detect and hold core
+
+set top jp_pdh_core
+set out build/layout
+
+# Devices: kind (without sky130_fd_pr__), total W and L in um, fingers, drain gate source body
+set devices {
+    XMPB   pfet_01v8_lvt  80    1     4  IB     IB     VDDA  VDDA
+    XMPT   pfet_01v8_lvt  320   1    16  TAIL   IB     VDDA  VDDA
+    XMPBX  pfet_01v8      0.42  1     1  IB     PDB    VDDA  VDDA
+    XMSWA  pfet_01v8_lvt  40    1     4  CSA    STEERA TAIL  VDDA
+    XMSWB  pfet_01v8_lvt  40    1     4  CSB    STEERB TAIL  VDDA
+    XMA1   pfet_01v8_lvt  200   4     8  N1     CH     CSA   VDDA
+    XMA2   pfet_01v8_lvt  200   4     8  O      INN    SA2   VDDA
+    XMB1   pfet_01v8_lvt  20    1     2  N1     VSSA   CSB   CSB
+    XMB2   pfet_01v8_lvt  20    1     2  O      VDDA   CSB   CSB
+    XMN1   nfet_01v8_lvt  64    4     4  N1     N1     VSSA  VSSA
+    XMN4   nfet_01v8_lvt  64    4     4  O      N1     VSSA  VSSA
+    XTSGN  nfet_01v8      1     0.15  1  O      TRKD   SG    VSSA
+    XTSGP  pfet_01v8_lvt  2     0.35  1  O      TRKDB  SG    VDDA
+    XMOP   nfet_01v8      1     0.15  1  O      CLEAR  VSSA  VSSA
+    XTOUTN nfet_01v8      4     0.15  1  O      FOL    OUT   VSSA
+    XTOUTP pfet_01v8_lvt  8     0.35  1  O      TRK    OUT   VDDA
+    XTINPN nfet_01v8      1     0.15  1  INP    OPEN   INN   VSSA
+    XTINPP pfet_01v8_lvt  2     0.35  1  INP    OPENB  INN   VDDA
+    XTINON nfet_01v8      4     0.15  1  OUT    OPENB  INN   VSSA
+    XTINOP pfet_01v8_lvt  8     0.35  1  OUT    OPEN   INN   VDDA
+    XMD    nfet_01v8_lvt  3     2     1  SG     SG     VSSA  VSSA
+    XMS1   nfet_01v8_lvt  1     2     1  CH     SG     MID   VSSA
+    XMS2   nfet_01v8      1     0.15  1  MID    TRK    VSSA  VSSA
+    XTMIDN nfet_01v8      1     0.15  1  MID    FOL    OUT   VSSA
+    XTMIDP pfet_01v8_lvt  2     0.35  1  MID    TRK    OUT   VDDA
+    XMSG   nfet_01v8      1     0.15  1  SG     KILL   VSSA  VSSA
+    XTR1N  nfet_01v8      4     0.15  1  CH     RSW    RMID  VSSA
+    XTR1P  pfet_01v8_lvt  6     0.35  1  CH     RSWB   RMID  VDDA
+    XTR2N  nfet_01v8      4     0.15  1  RMID   HOLDB  INP   VSSA
+    XTR2P  pfet_01v8_lvt  6     0.35  1  RMID   HOLD   INP   VDDA
+    XTRGN  nfet_01v8      1     0.15  1  RMID   GUARD  OUT   VSSA
+    XTRGP  pfet_01v8_lvt  2     0.35  1  RMID   GUARDB OUT   VDDA
+    XMCR   nfet_01v8_lvt  8     0.5   1  X      SG     VSSA  VSSA
+    XMCL   pfet_01v8_lvt  0.42  2.6   1  X      IB     VDDA  VDDA
+    XMCX   pfet_01v8      0.42  1     1  X      PDB    VDDA  VDDA
+}
+
+# Resistors: kind, W, L in um, segments, ends and body
+set resistors {
+    XRDL   res_high_po_0p35  0.35  180  10  TRKR  TRK  VSSA
+}
+
+# MIM capacitors in the left column: W, L, top plate, bottom plate, and the row (or between rows) they face
+set capacitors {
+    XCDL   17.3  17.3  TRKR  VSSA  0
+    XCH    33.5  33.5  CH    VSSA  5.5
+}
+
+# Rows from the bottom up: ring net, fingers from left to right (D is a dummy)
+set rows {
+    VSSA {D XMN1 XMN4 XMN4 XMN1 D}
+    VSSA {D XMN4 XMN1 XMN1 XMN4 D}
+    VSSA {XMD XMS1 XMS2 XTMIDN XMSG XMOP XTSGN XTOUTN XTINPN XTINON XTR1N XTR2N XTRGN XMCR XRDL}
+    VDDA {XTSGP XTOUTP XTINPP XTINOP XTMIDP XTR1P XTR2P XTRGP XMCL XMCX XMPBX}
+    CSB  {XMB1 XMB2 XMB2 XMB1}
+    VDDA {D XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 D}
+    VDDA {D XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 D}
+    VDDA {D XMSWA XMSWB XMSWB XMSWA D}
+    VDDA {D XMSWB XMSWA XMSWA XMSWB D}
+    VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}
+    VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}
+}
+
+set ports {VDDA VSSA INP OUT GATE HOLD RESET PEAK PD IB}
+
+# Vertical wires from the left: the bottom plates' net first, then the hold node, then the rest
+set spine_order {VSSA CH TRKR}
+
+# Wiring pitches in um
+set gap 0.35
+set resistor_gap 0.6
+
+# Extraction counts each bend of a snake resistor this much shorter than its drawn segments
+set bend 0.3322
+set margin 0.6
+set track_pitch 0.5
+set spine_pitch 0.8
+
+set clearance 0.8
+set group_gap 0.4
+
+# Geometry helpers
+proc on_grid {x} { expr {round($x * 200) / 200.0} }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]
+    paint $layer
+}
+
+proc contact {layer x y} {
+    set half [expr {[dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $layer] / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc probe {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    select area $layer
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# Draw one device cell with the kit's generator and note its outline and terminals
+proc generate {kind params} {
+    global outline pad ends plates
+    set kind sky130_fd_pr__$kind
+    set p [dict merge [sky130::${kind}_defaults] $params]
+    set name ${kind}_[magic::get_gencell_hash $p]
+    if {[info exists outline($name)]} { return $name }
+
+    # Switch units back, because the generators misdraw in microns
+    units default
+    load $name -silent
+    sky130::${kind}_draw $p
+    property library sky130
+    property gencell $kind
+    property parameters $p
+    units microns
+
+    select top cell
+    lassign [set outline($name) [box values]] x0 y0 x1 y1
+    switch -glob $kind {
+        *fet* {
+            lassign [probe metal1 -0.005 0 0.005 $y1] px0 py0 px1 py1
+            set pad($name) [expr {($py0 + $py1) / 2.0}]
+        }
+        *res* { set ends($name) [list [probe xpc $x0 $y0 0 0] [probe xpc 0 $y0 $x1 0]] }
+        *cap* { set plates($name) [list [probe mimcc $x0 $y0 $x1 $y1] [probe metal3 $x0 $y0 $x1 $y1]] }
+    }
+    load $::top
+    select top cell
+    return $name
+}
+
+# Place a cell with its origin at x y
+proc place {cell x y} {
+    lassign $::outline($cell) x0 y0
+    box position [on_grid [expr {$x + $x0}]] [on_grid [expr {$y + $y0}]]
+    getcell $cell
+}
+
+# Note a terminal of a row: its wire leaves up (gates, ring) or down (sources, drains, resistors)
+proc terminal {row net x y side {cut ""}} {
+    lappend ::terminals [list $row $net $x $y $side $cut]
+}
+
+# Device tables by name
+set device_table {}
+foreach {name kind w l fingers d g s b} $devices {
+    dict set device_table $name [list $kind $w $l $fingers $d $g $s $b]
+}
+set resistor_table {}
+foreach {name kind w l segments a b body} $resistors {
+    dict set resistor_table $name [list $kind $w $l $segments $a $b $body]
+}
+
+file delete -force $out
+file mkdir $out
+cd $out
+load $top -silent
+units microns
+set terminals {}
+set finger_count {}
+
+# Lay out each row's fingers from x 0 on its centre line, with their terminals
+set row_items {}
+set row_half {}
+set row_width {}
+foreach {ring fingers} $rows {
+    set row [llength $row_items]
+    set items {}
+    set cursor [expr {$margin + 0.8}]
+    set half 0
+
+    # Dummies copy the row's first finger
+    set first [lindex [lsearch -all -inline -not $fingers D] 0]
+    if {[dict exists $device_table $first]} {
+        lassign [dict get $device_table $first] kind w l count
+        set dummy [list [generate $kind [list w [expr {double($w) / $count}] l $l nf 1 guard 0 topc 1 botc 0]] $l]
+    }
+    foreach name $fingers {
+        if {[dict exists $resistor_table $name]} {
+            lassign [dict get $resistor_table $name] kind w l segments a b body
+            set cell [generate $kind [list w $w l [expr {($l + ($segments - 1) * $bend) / $segments}] nx $segments snake 1 guard 0]]
+            set cursor [expr {$cursor + $resistor_gap}]
+        } elseif {$name eq "D"} {
+            lassign $dummy cell l
+        } else {
+            lassign [dict get $device_table $name] kind w l count d g s b
+            if {$b ne $ring} { error "$name has its body on $b in a row of $ring" }
+            set cell [generate $kind [list w [expr {double($w) / $count}] l $l nf 1 guard 0 topc 1 botc 0]]
+            dict incr finger_count $name
+        }
+        lassign $outline($cell) x0 y0 x1 y1
+        set x [expr {$cursor - $x0}]
+        set cursor [expr {$x + $x1 + $gap}]
+        set half [expr {max($half, -$y0, $y1)}]
+        lappend items [list $cell $x]
+
+        if {[dict exists $resistor_table $name]} {
+            set cursor [expr {$cursor + $resistor_gap}]
+            foreach net [list $a $b] end $ends($cell) {
+                lassign $end ex0 ey0 ex1 ey1
+                terminal $row $net [expr {$x + ($ex0 + $ex1) / 2.0}] [expr {($ey0 + $ey1) / 2.0}] down mcon
+            }
+            continue
+        }
+        if {$name eq "D"} { lassign [list $ring $ring $ring] d g s }
+        set offset [expr {$l / 2.0 + 0.145}]
+        terminal $row $d [expr {$x - $offset}] 0 down
+        terminal $row $s [expr {$x + $offset}] 0 down
+        terminal $row $g $x $pad($cell) up
+    }
+    set half [expr {$half + $margin}]
+    terminal $row $ring 0.45 $half up mcon
+    lappend row_items $items
+    lappend row_half $half
+    lappend row_width [expr {$cursor - $gap + $margin}]
+}
+dict for {name count} $finger_count {
+    if {$count != [lindex [dict get $device_table $name] 3]} { error "$name has $count fingers placed" }
+}
+
+# Give every net a track in each channel it reaches: the row below uses the lower group, the row above the upper
+set slots {}
+foreach t $terminals {
+    lassign $t row net x y side
+    set slot [expr {$side eq "up" ? [list [expr {$row + 1}] lower] : [list $row upper]}]
+    if {![dict exists $slots $slot] || $net ni [dict get $slots $slot]} { dict lappend slots $slot $net }
+}
+
+# Stack channels and rows from y 0 up
+set track_y {}
+set row_y {}
+set y 0
+for {set c 0} {$c <= [llength $row_half]} {incr c} {
+    set base [expr {$y + $clearance}]
+    set lower [expr {[dict exists $slots "$c lower"] ? [dict get $slots "$c lower"] : {}}]
+    set upper [expr {[dict exists $slots "$c upper"] ? [dict get $slots "$c upper"] : {}}]
+    foreach net $lower {
+        dict set track_y "$c lower $net" $base
+        set base [expr {$base + $track_pitch}]
+    }
+    set base [expr {$base + $group_gap}]
+    foreach net $upper {
+        dict set track_y "$c upper $net" $base
+        set base [expr {$base + $track_pitch}]
+    }
+    set y [expr {max($base - $track_pitch + $clearance, $y + 2.5)}]
+    if {$c < [llength $row_half]} {
+        set half [lindex $row_half $c]
+        lappend row_y [expr {$y + $half}]
+        set y [expr {$y + 2 * $half}]
+    }
+}
+
+# Give a vertical wire to every net that spans channels or meets a capacitor, and to every port
+set spine_nets $spine_order
+set slot_count {}
+dict for {slot nets} $slots { foreach net $nets { dict incr slot_count $net } }
+foreach net [concat $ports [lsort [dict keys $slot_count]]] {
+    if {[dict exists $slot_count $net] && ($net in $ports || [dict get $slot_count $net] > 1)} {
+        if {$net ni $spine_nets} { lappend spine_nets $net }
+    }
+}
+
+# Put the capacitors in the left column and the wires to the right of it
+set column 0
+foreach {name w l top_net bottom_net facing} $capacitors {
+    set cell [generate cap_mim_m3_1 [list w $w l $l]]
+    lassign [lindex $plates($cell) 1] x0 y0 x1 y1
+    set column [expr {max($column, $x1 - $x0)}]
+}
+set spine_x {}
+set x [expr {$column + 1.0}]
+foreach net $spine_nets {
+    dict set spine_x $net $x
+    set x [expr {$x + $spine_pitch}]
+}
+set row_x [expr {$x + 1.5}]
+set spine_ends {}
+proc reach {net y} {
+    dict lappend ::spine_ends $net $y
+}
+
+# Capacitors: bottom plate joined to the leftmost wire in metal 3, top plate over it in metal 4
+foreach {name w l top_net bottom_net facing} $capacitors {
+    if {$bottom_net ne [lindex $spine_nets 0]} { error "$name needs its bottom plate on the leftmost wire" }
+    set cell [generate cap_mim_m3_1 [list w $w l $l]]
+    set below [expr {int($facing)}]
+    set above [expr {min($below + 1, [llength $row_y] - 1)}]
+    set y [expr {[lindex $row_y $below] + ($facing - $below) * ([lindex $row_y $above] - [lindex $row_y $below])}]
+    lassign [lindex $plates($cell) 1] x0 y0 x1 y1
+    set x [expr {$column - $x1}]
+    place $cell $x $y
+    rect metal3 [expr {$column - 0.5}] [expr {$y - 1}] [expr {[dict get $spine_x $bottom_net] + 0.2}] [expr {$y + 1}]
+    reach $bottom_net $y
+    lassign [lindex $plates($cell) 0] cx0 cy0 cx1 cy1
+    set cx [expr {$x + ($cx0 + $cx1) / 2.0}]
+    set strap [expr {$y + $y1 + 1.5}]
+    rect metal4 [expr {$cx - 1}] [expr {$y + $cy1 - 1}] [expr {$cx + 1}] [expr {$strap + 0.5}]
+    set sx [dict get $spine_x $top_net]
+    rect metal4 [expr {$cx - 1}] [expr {$strap - 0.5}] [expr {$sx + 0.2}] [expr {$strap + 0.5}]
+    contact via3 $sx $strap
+    reach $top_net $strap
+}
+
+# Place the rows and draw their guard rings
+foreach items $row_items half $row_half width $row_width cy $row_y {ring fingers} $rows {
+    set kind psub
+    foreach item $items {
+        lassign $item cell x
+        place $cell [expr {$row_x + $x}] $cy
+        if {[string match *pfet* $cell]} { set kind nwell }
+    }
+    set x1 [expr {$row_x + $width}]
+    box values [on_grid $row_x] [on_grid [expr {$cy - $half}]] [on_grid $x1] [on_grid [expr {$cy + $half}]]
+    units default
+    if {$kind eq "nwell"} { sky130::guard_ring_draw nsc nsd } else { sky130::guard_ring_draw psc psd }
+    units microns
+    if {$kind eq "nwell"} {
+        rect nwell [expr {$row_x - 0.4}] [expr {$cy - $half - 0.4}] [expr {$x1 + 0.4}] [expr {$cy + $half + 0.4}]
+    }
+}
+
+# Wire each terminal straight up or down in metal 1 to its track
+set track_x {}
+foreach t $terminals {
+    lassign $t row net x y side cut
+    set x [expr {$row_x + $x}]
+    set y [expr {[lindex $row_y $row] + $y}]
+    if {$side eq "up"} {
+        set slot "[expr {$row + 1}] lower $net"
+        set ty [dict get $track_y $slot]
+        set from [expr {$cut eq "" ? $y : $y - 0.145}]
+        rect metal1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$ty + 0.16}]
+    } else {
+        set slot "$row upper $net"
+        set ty [dict get $track_y $slot]
+        set from [expr {$cut eq "" ? $y : $y + 0.145}]
+        rect metal1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] $from
+    }
+    if {$cut ne ""} { contact $cut $x $y }
+    contact via1 $x $ty
+    dict lappend track_x $slot $x
+}
+
+# Tracks in metal 2, each ending on its net's vertical wire in metal 3
+dict for {slot xs} $track_x {
+    set net [lindex $slot 2]
+    set ty [dict get $track_y $slot]
+    if {[dict exists $spine_x $net]} {
+        set sx [dict get $spine_x $net]
+        lappend xs $sx
+        contact via2 $sx $ty
+        reach $net $ty
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$ty + 0.15}]
+}
+dict for {net ys} $spine_ends {
+    set sx [dict get $spine_x $net]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $y0 + 1)}]
+    rect metal3 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
+}
+
+# Label the ports on their vertical wires, in the schematic's order
+set index 0
+foreach net $ports {
+    incr index
+    if {![dict exists $spine_ends $net]} {
+        puts "port $net has no wire"
+        continue
+    }
+    set sx [dict get $spine_x $net]
+    set ytop [expr {max([tcl::mathfunc::max {*}[dict get $spine_ends $net]] + 0.2, [tcl::mathfunc::min {*}[dict get $spine_ends $net]] + 0.8)}]
+    box values [on_grid [expr {$sx - 0.2}]] [on_grid [expr {$ytop - 0.4}]] [on_grid [expr {$sx + 0.2}]] [on_grid $ytop]
+    label $net c metal3
+    port $net make $index
+}
+
+# Write the layout
+select top cell
+puts "$top: [box values] um"
+writeall force
+gds write $top.gds
+quit -noprompt
