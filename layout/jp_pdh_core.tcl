@@ -53,6 +53,34 @@ set capacitors {
     XCH    33.5  33.5  CH    VSSA  5.5
 }
 
+# Standard cells, placed in one row in this order: cell (without sky130_fd_sc_hd__), pin nets
+set cells {
+    XPD     inv_1    {A PD Y PDB}
+    XTRK    nor2_1   {A HOLD B RESET Y TRK}
+    XFOL    inv_1    {A TRK Y FOL}
+    XSELB   nor3_1   {A GATE B HOLD C RESET Y SELB}
+    XSELA   inv_1    {A SELB Y SELA}
+    XHOLDB  inv_1    {A HOLD Y HOLDB}
+    XGUARD  nor2_1   {A HOLDB B RESET Y GUARD}
+    XGUARDB inv_1    {A GUARD Y GUARDB}
+    XGATEB  inv_1    {A GATE Y GATEB}
+    XOPEN   nor2_1   {A GATEB B FOL Y OPEN}
+    XOPENB  inv_1    {A OPEN Y OPENB}
+    XKILL   nand2_1  {A TRKD B PDB Y KILL}
+    XTRKRB  inv_1    {A TRKR Y TRKRB}
+    XTRKD   nor3_1   {A HOLD B RESET C TRKRB Y TRKD}
+    XTRKDB  inv_1    {A TRKD Y TRKDB}
+    XCLEAR  nor2_1   {A FOL B TRKD Y CLEAR}
+    XRLS    nor2_1   {A HOLD B TRKD Y RLS}
+    XRSWB   nor2_1   {A RESET B RLS Y RSWB}
+    XRSW    inv_1    {A RSWB Y RSW}
+    XSTEERA nand2_1  {A SELA B PDB Y STEERA}
+    XSTEERB nand2_1  {A SELB B PDB Y STEERB}
+    XC1     inv_1    {A X Y XB}
+    XC2     inv_1    {A XB Y PEAK}
+}
+set taps_every 8
+
 # Rows from the bottom up: ring net, fingers from left to right (D is a dummy)
 set rows {
     VSSA {D XMN1 XMN4 XMN4 XMN1 D}
@@ -66,12 +94,13 @@ set rows {
     VDDA {D XMSWB XMSWA XMSWA XMSWB D}
     VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}
     VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}
+    cells {}
 }
 
 set ports {VDDA VSSA INP OUT GATE HOLD RESET PEAK PD IB}
 
-# Vertical wires from the left: the bottom plates' net first, then the hold node, then the rest
-set spine_order {VSSA CH TRKR}
+# Vertical wires from the left: the bottom plates' net first, then the hold node shielded by a supply, then the rest
+set spine_order {VSSA CH VDDA TRKR}
 
 # Wiring pitches in um
 set gap 0.35
@@ -146,8 +175,32 @@ proc place {cell x y} {
     getcell $cell
 }
 
+# Read a standard cell's width and pin labels from the kit
+proc stdcell {cell} {
+    global outline cell_width pins
+    set cell sky130_fd_sc_hd__$cell
+    if {[info exists outline($cell)]} { return $cell }
+    load $cell
+    set file [open $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/$cell.mag]
+    foreach line [split [read $file] \n] {
+        # Magic places a standard cell by its fixed outline
+        if {[regexp {^string FIXED_BBOX 0 0 (\d+) (\d+)} $line -> w h]} {
+            set cell_width($cell) [expr {$w / 200.0}]
+            set outline($cell) [list 0 0 $cell_width($cell) [expr {$h / 200.0}]]
+        }
+        if {[regexp {^flabel locali s (\d+) (\d+) (\d+) (\d+) .* (\w+)$} $line -> x0 y0 x1 y1 pin]} {
+            dict lappend pins($cell) $pin [list [expr {($x0 + $x1) / 400.0}] [expr {($y0 + $y1) / 400.0}]]
+        }
+    }
+    close $file
+    load $::top
+    select top cell
+    return $cell
+}
+
 # Note a terminal of a row: its wire leaves up (gates, ring) or down (sources, drains, resistors)
 proc terminal {row net x y side {cut ""}} {
+    # A cut under the terminal pushes the wire's start past it
     lappend ::terminals [list $row $net $x $y $side $cut]
 }
 
@@ -173,8 +226,58 @@ set finger_count {}
 set row_items {}
 set row_half {}
 set row_width {}
+set hops {}
 foreach {ring fingers} $rows {
     set row [llength $row_items]
+
+    # Standard cells sit on the row's centre line, with taps at both ends and between
+    if {$ring eq "cells"} {
+        set items {}
+        set x [expr {$margin + 0.8}]
+        set count 0
+        foreach {name cell nets} [concat {TAP tapvpwrvgnd_1 {}} $cells {TAP tapvpwrvgnd_1 {}}] {
+            if {$name ne "TAP" && $count > 0 && $count % $taps_every == 0} {
+                set tap [stdcell tapvpwrvgnd_1]
+                lappend items [list $tap $x -1.36]
+                terminal $row VDDA [expr {$x + 0.23}] 1.36 up
+                terminal $row VSSA [expr {$x + 0.23}] -1.36 down
+                set x [expr {$x + $cell_width($tap)}]
+            }
+            set cell [stdcell $cell]
+            lappend items [list $cell $x -1.36]
+            if {$name eq "TAP"} {
+                terminal $row VDDA [expr {$x + 0.23}] 1.36 up
+                terminal $row VSSA [expr {$x + 0.23}] -1.36 down
+            } else {
+                incr count
+            }
+
+            # Take each pin from its label nearest mid-cell, over the rail that no other pin lies beyond
+            foreach {pin net} $nets {
+                set spots [lsort -real -index 1 [dict get $pins($cell) $pin]]
+                set spots [lsort -command {apply {{a b} {expr {abs([lindex $a 1] - 1.36) < abs([lindex $b 1] - 1.36) ? -1 : 1}}}} $spots]
+                lassign [lindex $spots 0] px py
+                if {$py < 0.4 || $py > 2.32} { error "$name pin $pin has no label clear of the rails" }
+                set side up
+                dict for {other spots} $pins($cell) {
+                    foreach spot $spots {
+                        lassign $spot ox oy
+                        if {$other ne $pin && abs($ox - $px) < 0.5 && $oy > $py} { set side down }
+                    }
+                }
+                set px [expr {$x + $px}]
+                set py [expr {$py - 1.36}]
+                set end [expr {$side eq "up" ? 2.05 : -2.05}]
+                lappend hops [list $row $px $py $end]
+                terminal $row $net $px $end $side via1
+            }
+            set x [expr {$x + $cell_width($cell)}]
+        }
+        lappend row_items $items
+        lappend row_half 2.35
+        lappend row_width [expr {$x + $margin + 0.8}]
+        continue
+    }
     set items {}
     set cursor [expr {$margin + 0.8}]
     set half 0
@@ -316,10 +419,11 @@ foreach {name w l top_net bottom_net facing} $capacitors {
 foreach items $row_items half $row_half width $row_width cy $row_y {ring fingers} $rows {
     set kind psub
     foreach item $items {
-        lassign $item cell x
-        place $cell [expr {$row_x + $x}] $cy
+        lassign $item cell x dy
+        place $cell [expr {$row_x + $x}] [expr {$cy + ($dy eq "" ? 0 : $dy)}]
         if {[string match *pfet* $cell]} { set kind nwell }
     }
+    if {$ring eq "cells"} continue
     set x1 [expr {$row_x + $width}]
     box values [on_grid $row_x] [on_grid [expr {$cy - $half}]] [on_grid $x1] [on_grid [expr {$cy + $half}]]
     units default
@@ -330,7 +434,23 @@ foreach items $row_items half $row_half width $row_width cy $row_y {ring fingers
     }
 }
 
+# Take standard cell pins from their local interconnect up to metal 2 and over the rail
+foreach hop $hops {
+    lassign $hop row x py end
+    set x [expr {$row_x + $x}]
+    set cy [lindex $row_y $row]
+    set py [expr {$cy + $py}]
+    set end [expr {$cy + $end}]
+    # Keep the via clear of the rails' metal
+    set vy [expr {min(max($py, $cy - 0.66), $cy + 0.64)}]
+    contact mcon $x $py
+    rect metal1 [expr {$x - 0.145}] [expr {min($py - 0.115, $vy - 0.16)}] [expr {$x + 0.145}] [expr {max($py + 0.115, $vy + 0.16)}]
+    contact via1 $x $vy
+    rect metal2 [expr {$x - 0.13}] [expr {min($vy, $end) - 0.16}] [expr {$x + 0.13}] [expr {max($vy, $end) + 0.16}]
+}
+
 # Wire each terminal straight up or down in metal 1 to its track
+set cut_reach {mcon 0.145 via1 0.16}
 set track_x {}
 foreach t $terminals {
     lassign $t row net x y side cut
@@ -339,12 +459,12 @@ foreach t $terminals {
     if {$side eq "up"} {
         set slot "[expr {$row + 1}] lower $net"
         set ty [dict get $track_y $slot]
-        set from [expr {$cut eq "" ? $y : $y - 0.145}]
+        set from [expr {$cut eq "" ? $y : $y - [dict get $cut_reach $cut]}]
         rect metal1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$ty + 0.16}]
     } else {
         set slot "$row upper $net"
         set ty [dict get $track_y $slot]
-        set from [expr {$cut eq "" ? $y : $y + 0.145}]
+        set from [expr {$cut eq "" ? $y : $y + [dict get $cut_reach $cut]}]
         rect metal1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] $from
     }
     if {$cut ne ""} { contact $cut $x $y }
