@@ -5,41 +5,48 @@ set out build/layout
 
 # Devices: kind (without sky130_fd_pr__), total W and L in um, fingers, drain gate source body
 set devices {
-    XMPB   pfet_01v8_lvt  80    1     4  IB     IB     VDDA  VDDA
-    XMPT   pfet_01v8_lvt  320   1    16  TAIL   IB     VDDA  VDDA
-    XMPBX  pfet_01v8      0.42  1     1  IB     PDB    VDDA  VDDA
-    XMSWA  pfet_01v8_lvt  40    1     4  CSA    STEERA TAIL  VDDA
-    XMSWB  pfet_01v8_lvt  40    1     4  CSB    STEERB TAIL  VDDA
-    XMA1   pfet_01v8_lvt  200   4     8  N1     CH     CSA   VDDA
-    XMA2   pfet_01v8_lvt  200   4     8  O      INN    SA2   VDDA
-    XMB1   pfet_01v8_lvt  20    1     2  N1     VSSA   CSB   CSB
-    XMB2   pfet_01v8_lvt  20    1     2  O      VDDA   CSB   CSB
-    XMN1   nfet_01v8_lvt  64    4     4  N1     N1     VSSA  VSSA
-    XMN4   nfet_01v8_lvt  64    4     4  O      N1     VSSA  VSSA
-    XTSGN  nfet_01v8      1     0.15  1  O      TRKD   SG    VSSA
-    XTSGP  pfet_01v8_lvt  2     0.35  1  O      TRKDB  SG    VDDA
-    XMOP   nfet_01v8      1     0.15  1  O      CLEAR  VSSA  VSSA
-    XTOUTN nfet_01v8      4     0.15  1  O      FOL    OUT   VSSA
-    XTOUTP pfet_01v8_lvt  8     0.35  1  O      TRK    OUT   VDDA
-    XTINPN nfet_01v8      1     0.15  1  INP    OPEN   INN   VSSA
-    XTINPP pfet_01v8_lvt  2     0.35  1  INP    OPENB  INN   VDDA
-    XTINON nfet_01v8      4     0.15  1  OUT    OPENB  INN   VSSA
-    XTINOP pfet_01v8_lvt  8     0.35  1  OUT    OPEN   INN   VDDA
-    XMD    nfet_01v8_lvt  3     2     1  SG     SG     VSSA  VSSA
-    XMS1   nfet_01v8_lvt  1     2     1  CH     SG     MID   VSSA
-    XMS2   nfet_01v8      1     0.15  1  MID    TRK    VSSA  VSSA
-    XTMIDN nfet_01v8      1     0.15  1  MID    FOL    OUT   VSSA
-    XTMIDP pfet_01v8_lvt  2     0.35  1  MID    TRK    OUT   VDDA
-    XMSG   nfet_01v8      1     0.15  1  SG     KILL   VSSA  VSSA
-    XTR1N  nfet_01v8      4     0.15  1  CH     RSW    RMID  VSSA
-    XTR1P  pfet_01v8_lvt  6     0.35  1  CH     RSWB   RMID  VDDA
-    XTR2N  nfet_01v8      4     0.15  1  RMID   HOLDB  INP   VSSA
-    XTR2P  pfet_01v8_lvt  6     0.35  1  RMID   HOLD   INP   VDDA
-    XTRGN  nfet_01v8      1     0.15  1  RMID   GUARD  OUT   VSSA
-    XTRGP  pfet_01v8_lvt  2     0.35  1  RMID   GUARDB OUT   VDDA
-    XMCR   nfet_01v8_lvt  8     0.5   1  X      SG     VSSA  VSSA
-    XMCL   pfet_01v8_lvt  0.42  2.6   1  X      IB     VDDA  VDDA
-    XMCX   pfet_01v8      0.42  1     1  X      PDB    VDDA  VDDA
+    XMPB   pfet_01v8_lvt  80    1     4  IB     IB     VDDA   VDDA
+    XMPT   pfet_01v8_lvt  320   1    16  TAIL   IB     VDDA   VDDA
+    XMPBX  pfet_01v8      0.42  1     1  IB     PDB    VDDA   VDDA
+    XMSWA  pfet_01v8_lvt  40    1     4  CSA    STEERA TAIL   VDDA
+    XMSWB  pfet_01v8_lvt  40    1     4  CSB    STEERB TAIL   VDDA
+    XMA1   pfet_01v8_lvt  200   4     8  N1     CH     CSA    VDDA
+    XMA2   pfet_01v8_lvt  200   4     8  O      INN    CSA    VDDA
+    XMB1   pfet_01v8_lvt  20    1     2  N1     VSSA   CSB    CSB
+    XMB2   pfet_01v8_lvt  20    1     2  O      VDDA   CSB    CSB
+    XMN1   nfet_01v8_lvt  64    4     4  N1     N1     VSSA   VSSA
+    XMN4   nfet_01v8_lvt  64    4     4  O      N1     VSSA   VSSA
+    XTSGN  nfet_01v8      1     0.15  1  O      TRKD   SG     VSSA
+    XTSGP  pfet_01v8_lvt  2     0.35  1  O      TRKDB  SG     VDDA
+    XMOP   nfet_01v8      1     0.15  1  O      CLEAR  VSSA   VSSA
+    XTOUTN nfet_01v8      4     0.15  1  O      FOL    OUT    VSSA
+    XTOUTP pfet_01v8_lvt  8     0.35  1  O      TRK    OUT    VDDA
+    XTINPN nfet_01v8      1     0.15  1  INP    OPEN   INN    VSSA
+    XTINPP pfet_01v8_lvt  2     0.35  1  INP    OPENB  INN    VDDA
+    XTINON nfet_01v8      4     0.15  1  OUT    OPENB  INN    VSSA
+    XTINOP pfet_01v8_lvt  8     0.35  1  OUT    OPEN   INN    VDDA
+    XMD    nfet_01v8_lvt  3     2     1  SG     SG     VSSA   VSSA
+    XMS1   nfet_01v8_lvt  1     2     1  CH     SG     MID    VSSA
+    XMS2   nfet_01v8      1     0.5   1  MID    SINKON VSSA   VSSA
+    XTMIDN nfet_01v8      1     0.15  1  MID    FOL    OUT    VSSA
+    XTMIDP pfet_01v8_lvt  2     0.35  1  MID    TRK    OUT    VDDA
+    XMSG   nfet_01v8      1     0.15  1  SG     KILL   VSSA   VSSA
+    XMSGP  nfet_01v8      1     8     1  SG     ARMN   VSSA   VSSA
+    XTR1N  nfet_01v8      4     0.15  1  CH     RSW    RMID   VSSA
+    XTR1P  pfet_01v8_lvt  6     0.35  1  CH     RSWB   RMID   VDDA
+    XTR2N  nfet_01v8      4     0.15  1  RMID   HOLDB  INP    VSSA
+    XTR2P  pfet_01v8_lvt  6     0.35  1  RMID   HOLD   INP    VDDA
+    XTRGN  nfet_01v8      1     0.15  1  RMID   GUARD  OUT    VSSA
+    XTRGP  pfet_01v8_lvt  2     0.35  1  RMID   GUARDB OUT    VDDA
+    XMCR   nfet_01v8_lvt  8     0.5   1  X      SG     VSSA   VSSA
+    XMCL   pfet_01v8_lvt  1.26  2.6   1  X      IB     VDDA   VDDA
+    XMCX   pfet_01v8      0.42  1     1  X      PDB    VDDA   VDDA
+    XIC1N  nfet_01v8      0.42  0.5   1  XB     X      VSSA   VSSA
+    XIC1P  pfet_01v8      1     0.5   1  XB     X      VDDA   VDDA
+    XMPA   pfet_01v8_lvt  7.5   5     1  ARMN   IB     VDDA   VDDA
+    XMNAD  nfet_01v8      4     8     1  ARMN   ARMN   VSSA   VSSA
+    XMNA   nfet_01v8      4     8     1  ANODE  ARMN   VSSA   VSSA
+    XMNAS  nfet_01v8      0.42  0.5   1  CH     ARM    ANODE  VSSA
 }
 
 # Resistors: kind, W, L in um, segments, ends and body
@@ -55,29 +62,29 @@ set capacitors {
 
 # Standard cells, placed in one row in this order: cell (without sky130_fd_sc_hd__), pin nets
 set cells {
-    XPD     inv_1    {A PD Y PDB}
-    XTRK    nor2_1   {A HOLD B RESET Y TRK}
-    XFOL    inv_1    {A TRK Y FOL}
-    XSELB   nor3_1   {A GATE B HOLD C RESET Y SELB}
-    XSELA   inv_1    {A SELB Y SELA}
-    XHOLDB  inv_1    {A HOLD Y HOLDB}
-    XGUARD  nor2_1   {A HOLDB B RESET Y GUARD}
-    XGUARDB inv_1    {A GUARD Y GUARDB}
-    XGATEB  inv_1    {A GATE Y GATEB}
-    XOPEN   nor2_1   {A GATEB B FOL Y OPEN}
-    XOPENB  inv_1    {A OPEN Y OPENB}
-    XKILL   nand2_1  {A TRKD B PDB Y KILL}
-    XTRKRB  inv_1    {A TRKR Y TRKRB}
-    XTRKD   nor3_1   {A HOLD B RESET C TRKRB Y TRKD}
-    XTRKDB  inv_1    {A TRKD Y TRKDB}
-    XCLEAR  nor2_1   {A FOL B TRKD Y CLEAR}
-    XRLS    nor2_1   {A HOLD B TRKD Y RLS}
-    XRSWB   nor2_1   {A RESET B RLS Y RSWB}
-    XRSW    inv_1    {A RSWB Y RSW}
-    XSTEERA nand2_1  {A SELA B PDB Y STEERA}
-    XSTEERB nand2_1  {A SELB B PDB Y STEERB}
-    XC1     inv_1    {A X Y XB}
-    XC2     inv_1    {A XB Y PEAK}
+    XUPD     inv_1    {A PD Y PDB}
+    XUTRK    nor2_1   {A HOLD B RESET Y TRK}
+    XUFOL    inv_1    {A TRK Y FOL}
+    XUSELB   nor3_1   {A GATE B HOLD C RESET Y SELB}
+    XUSELA   inv_1    {A SELB Y SELA}
+    XUHOLDB  inv_1    {A HOLD Y HOLDB}
+    XUGRD    nor2_1   {A HOLDB B RESET Y GUARD}
+    XUGRDB   inv_1    {A GUARD Y GUARDB}
+    XUGATEB  inv_1    {A GATE Y GATEB}
+    XUOPEN   nor2_1   {A GATEB B FOL Y OPEN}
+    XUOPENB  inv_1    {A OPEN Y OPENB}
+    XUKILL   nand2_1  {A TRKD B PDB Y KILL}
+    XUTRKRB  inv_1    {A TRKR Y TRKRB}
+    XUTRKD   nor3_1   {A HOLD B RESET C TRKRB Y TRKD}
+    XUTRKDB  inv_1    {A TRKD Y TRKDB}
+    XUCLEAR  nor2_1   {A FOL B TRKD Y CLEAR}
+    XURLS    nor2_1   {A HOLD B TRKD Y RLS}
+    XURSWB   nor2_1   {A RESET B RLS Y RSWB}
+    XURSW    inv_1    {A RSWB Y RSW}
+    XUSTEERA nand2_1  {A SELA B PDB Y STEERA}
+    XUSTEERB nand2_1  {A SELB B PDB Y STEERB}
+    XUPEAK   inv_1    {A XB Y PEAK}
+    XUSINK   and2_1   {A XB B TRK X SINKON}
 }
 set taps_every 8
 
@@ -85,8 +92,8 @@ set taps_every 8
 set rows {
     VSSA {D XMN1 XMN4 XMN4 XMN1 D}
     VSSA {D XMN4 XMN1 XMN1 XMN4 D}
-    VSSA {XMD XMS1 XMS2 XTMIDN XMSG XMOP XTSGN XTOUTN XTINPN XTINON XTR1N XTR2N XTRGN XMCR XRDL}
-    VDDA {XTSGP XTOUTP XTINPP XTINOP XTMIDP XTR1P XTR2P XTRGP XMCL XMCX XMPBX}
+    VSSA {D XMNAD XMNA D XMD XMS1 XMS2 XTMIDN XMSG XMSGP XMOP XTSGN XTOUTN XTINPN XTINON XTR1N XTR2N XTRGN XMNAS XMCR XIC1N XRDL}
+    VDDA {XTSGP XTOUTP XTINPP XTINOP XTMIDP XTR1P XTR2P XTRGP XMCL XMCX XMPBX XIC1P XMPA}
     CSB  {XMB1 XMB2 XMB2 XMB1}
     VDDA {D XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 D}
     VDDA {D XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 D}
@@ -97,7 +104,7 @@ set rows {
     cells {}
 }
 
-set ports {VDDA VSSA INP OUT GATE HOLD RESET PEAK PD IB}
+set ports {VDDA VSSA INP OUT GATE HOLD RESET ARM PEAK PD IB}
 
 # Vertical wires from the left: the bottom plates' net first, then the hold node shielded by a supply, then the rest
 set spine_order {VSSA CH VDDA TRKR}
