@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27C
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all netlist rtl test check clean
+.PHONY: all netlist rtl layout layout-png test check clean
 
 all: netlist rtl
 	signoff sim signoff/jinpeak.toml function --corner $(CORNER)
@@ -14,6 +14,8 @@ all: netlist rtl
 netlist: $(NETLISTS)
 
 rtl: build/jp_ctrl.vvp
+
+layout: build/layout/jp_pdh_core.gds
 
 # Netlist one leaf as a subcircuit
 build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -27,10 +29,22 @@ build/jp_ctrl.vvp: rtl/jp_ctrl.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s jp_ctrl -o $@ $< \
 		-l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
+# Draw the peak detector core with the kit's Magic generators
+build/layout/jp_pdh_core.gds: layout/jp_pdh_core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 \
+		|| { tail -20 build/layout.log; exit 1; }
+	@grep '^jp_pdh_core:' build/layout.log
+	@test -f $@
+
+# Picture of the core for the documentation
+layout-png: build/layout/jp_pdh_core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/jp_pdh_core.png 900
+
 test:
 	python3 -m pytest -q tests
 
-check: netlist rtl test
+check: netlist rtl layout test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

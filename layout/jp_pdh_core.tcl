@@ -57,7 +57,7 @@ set resistors {
 # MIM capacitors in the left column: W, L, top plate, bottom plate, and the row (or between rows) they face
 set capacitors {
     XCDL   17.3  17.3  TRKR  VSSA  0
-    XCH    33.5  33.5  CH    VSSA  5.5
+    XCH    33.5  33.5  CH    VSSA  6.5
 }
 
 # Standard cells, placed in one row in this order: cell (without sky130_fd_sc_hd__), pin nets
@@ -92,8 +92,9 @@ set taps_every 8
 set rows {
     VSSA {D XMN1 XMN4 XMN4 XMN1 D}
     VSSA {D XMN4 XMN1 XMN1 XMN4 D}
-    VSSA {D XMNAD XMNA D XMD XMS1 XMS2 XTMIDN XMSG XMSGP XMOP XTSGN XTOUTN XTINPN XTINON XTR1N XTR2N XTRGN XMNAS XMCR XIC1N XRDL}
+    VSSA {D XMNAD XMNAS XMNA D XMD XMS1 XMS2 XTMIDN XMSG XMSGP XMOP XTSGN XTOUTN XTINPN XTINON XTR1N XTR2N XTRGN XMCR XIC1N XRDL}
     VDDA {XTSGP XTOUTP XTINPP XTINOP XTMIDP XTR1P XTR2P XTRGP XMCL XMCX XMPBX XIC1P XMPA}
+    cells {}
     CSB  {XMB1 XMB2 XMB2 XMB1}
     VDDA {D XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 D}
     VDDA {D XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 D}
@@ -101,13 +102,15 @@ set rows {
     VDDA {D XMSWB XMSWA XMSWA XMSWB D}
     VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}
     VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}
-    cells {}
 }
 
 set ports {VDDA VSSA INP OUT GATE HOLD RESET ARM PEAK PD IB}
 
-# Vertical wires from the left: the bottom plates' net first, then the hold node shielded by a supply, then the rest
+# Band of vertical wires from the left: the bottom plates' net first, then the hold node shielded by a supply
 set spine_order {VSSA CH VDDA TRKR}
+
+# No other net's vertical wire crosses the rows of these devices
+set quiet {XMA1|XMA2}
 
 # Wiring pitches in um
 set gap 0.35
@@ -371,17 +374,36 @@ for {set c 0} {$c <= [llength $row_half]} {incr c} {
     }
 }
 
-# Give a vertical wire to every net that spans channels or meets a capacitor, and to every port
-set spine_nets $spine_order
-set slot_count {}
-dict for {slot nets} $slots { foreach net $nets { dict incr slot_count $net } }
-foreach net [concat $ports [lsort [dict keys $slot_count]]] {
-    if {[dict exists $slot_count $net] && ($net in $ports || [dict get $slot_count $net] > 1)} {
-        if {$net ni $spine_nets} { lappend spine_nets $net }
+# Give a vertical wire to every net that spans channels, and to every port. Nets that would pass over
+# the input pair, or meet a capacitor, take the band left of the rows, the others run over their devices.
+set quiet_span {}
+foreach {ring fingers} $rows half $row_half cy $row_y {
+    if {[llength [lsearch -all -inline -regexp $fingers $quiet]]} {
+        lappend quiet_span [list [expr {$cy - $half}] [expr {$cy + $half}]]
     }
 }
+set slot_count {}
+set net_span {}
+dict for {slot y} $track_y {
+    set net [lindex $slot 2]
+    dict incr slot_count $net
+    dict lappend net_span $net $y
+}
+set band $spine_order
+set local {}
+foreach net [concat $ports [lsort [dict keys $slot_count]]] {
+    if {$net in $band || $net in $local || !($net in $ports || [dict get $slot_count $net] > 1)} continue
+    set ys [dict get $net_span $net]
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    set crosses 0
+    foreach span $quiet_span {
+        if {$y0 < [lindex $span 1] && $y1 > [lindex $span 0]} { set crosses 1 }
+    }
+    if {$crosses} { lappend band $net } else { lappend local $net }
+}
 
-# Put the capacitors in the left column and the wires to the right of it
+# Put the capacitors in the left column and the band to the right of it
 set column 0
 foreach {name w l top_net bottom_net facing} $capacitors {
     set cell [generate cap_mim_m3_1 [list w $w l $l]]
@@ -390,11 +412,40 @@ foreach {name w l top_net bottom_net facing} $capacitors {
 }
 set spine_x {}
 set x [expr {$column + 1.0}]
-foreach net $spine_nets {
+foreach net $band {
     dict set spine_x $net $x
     set x [expr {$x + $spine_pitch}]
 }
 set row_x [expr {$x + 1.5}]
+
+# Run each other net's vertical wire in the free column nearest the middle of its terminals
+set net_x {}
+foreach t $terminals {
+    dict lappend net_x [lindex $t 1] [expr {$row_x + [lindex $t 2]}]
+}
+set taken {}
+foreach net [lsort -command {apply {{a b} {
+    set sa [dict get $::net_span $a]
+    set sb [dict get $::net_span $b]
+    expr {[tcl::mathfunc::max {*}$sa] - [tcl::mathfunc::min {*}$sa] > [tcl::mathfunc::max {*}$sb] - [tcl::mathfunc::min {*}$sb] ? -1 : 1}
+}}} $local] {
+    set ys [dict get $net_span $net]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 1}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 1}]
+    set xs [lsort -real [dict get $net_x $net]]
+    set want [expr {round(([lindex $xs [expr {[llength $xs] / 2}]] - $row_x) / $spine_pitch)}]
+    for {set step 0} {1} {incr step} {
+        set column_index [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        if {$column_index < 0} continue
+        set free 1
+        foreach {other oy0 oy1} [expr {[dict exists $taken $column_index] ? [dict get $taken $column_index] : {}}] {
+            if {$y0 < $oy1 && $y1 > $oy0} { set free 0 }
+        }
+        if {$free} break
+    }
+    dict lappend taken $column_index $net $y0 $y1
+    dict set spine_x $net [expr {$row_x + $column_index * $spine_pitch}]
+}
 set spine_ends {}
 proc reach {net y} {
     dict lappend ::spine_ends $net $y
@@ -402,7 +453,7 @@ proc reach {net y} {
 
 # Capacitors: bottom plate joined to the leftmost wire in metal 3, top plate over it in metal 4
 foreach {name w l top_net bottom_net facing} $capacitors {
-    if {$bottom_net ne [lindex $spine_nets 0]} { error "$name needs its bottom plate on the leftmost wire" }
+    if {$bottom_net ne [lindex $band 0]} { error "$name needs its bottom plate on the leftmost wire" }
     set cell [generate cap_mim_m3_1 [list w $w l $l]]
     set below [expr {int($facing)}]
     set above [expr {min($below + 1, [llength $row_y] - 1)}]
