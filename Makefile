@@ -31,7 +31,7 @@ build/jp_ctrl.vvp: rtl/jp_ctrl.sv
 
 # Draw the peak detector core with the kit's Magic generators
 build/layout/jp_pdh_core.gds: layout/jp_pdh_core.tcl
-	@mkdir -p build
+	@rm -rf build/layout; mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	@grep '^jp_pdh_core:' build/layout.log

@@ -57,7 +57,7 @@ set resistors {
 # MIM capacitors in the left column: W, L, top plate, bottom plate, and the row (or between rows) they face
 set capacitors {
     XCDL   17.3  17.3  TRKR  VSSA  0
-    XCH    33.5  33.5  CH    VSSA  6.5
+    XCH    33.5  33.5  CH    VSSA  4.5
 }
 
 # Standard cells, placed in one row in this order: cell (without sky130_fd_sc_hd__), pin nets
@@ -88,20 +88,14 @@ set cells {
 }
 set taps_every 8
 
-# Rows from the bottom up: ring net, fingers from left to right (D is a dummy)
+# Rows from the bottom up, each one or more groups from the left: ring net, fingers (D is a dummy)
 set rows {
-    VSSA {D XMN1 XMN4 XMN4 XMN1 D}
-    VSSA {D XMN4 XMN1 XMN1 XMN4 D}
-    VSSA {D XMNAD XMNAS XMNA D XMD XMS1 XMS2 XTMIDN XMSG XMSGP XMOP XTSGN XTOUTN XTINPN XTINON XTR1N XTR2N XTRGN XMCR XIC1N XRDL}
-    VDDA {XTSGP XTOUTP XTINPP XTINOP XTMIDP XTR1P XTR2P XTRGP XMCL XMCX XMPBX XIC1P XMPA}
-    cells {}
-    CSB  {XMB1 XMB2 XMB2 XMB1}
-    VDDA {D XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 D}
-    VDDA {D XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 D}
-    VDDA {D XMSWA XMSWB XMSWB XMSWA D}
-    VDDA {D XMSWB XMSWA XMSWA XMSWB D}
-    VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}
-    VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}
+    {VSSA {D XMN1 XMN4 XMN4 XMN1 D}  CSB {XMB1 XMB2 XMB2 XMB1}}
+    {VSSA {D XMN4 XMN1 XMN1 XMN4 D}  VSSA {D XMNAD XMNAS XMNA D}}
+    {VSSA {XRDL XTR1N XTR2N XTRGN XTINPN XTINON XTOUTN XMOP XTMIDN XMS2 XMSGP XMSG XMD XMS1 XTSGN XMCR XIC1N}  VDDA {XMCL XMCX XIC1P XTSGP}}
+    {VDDA {XTR1P XTR2P XTRGP XTINPP XTINOP XTOUTP XTMIDP XMPBX XMPA}  cells {}}
+    {VDDA {D XMSWA XMSWB XMSWB XMSWA D}  VDDA {D XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 D}  VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}}
+    {VDDA {D XMSWB XMSWA XMSWA XMSWB D}  VDDA {D XMA2 XMA1 XMA1 XMA2 XMA2 XMA1 XMA1 XMA2 D}  VDDA {D XMPT XMPT XMPB XMPT XMPT XMPT XMPT XMPB XMPT XMPT D}}
 }
 
 set ports {VDDA VSSA INP OUT GATE HOLD RESET ARM PEAK PD IB}
@@ -114,6 +108,7 @@ set quiet {XMA1|XMA2}
 
 # Wiring pitches in um
 set gap 0.35
+set group_gap_x 2.5
 set resistor_gap 0.6
 
 # Extraction counts each bend of a snake resistor this much shorter than its drawn segments
@@ -232,72 +227,65 @@ units microns
 set terminals {}
 set finger_count {}
 
-# Lay out each row's fingers from x 0 on its centre line, with their terminals
-set row_items {}
-set row_half {}
-set row_width {}
-set hops {}
-foreach {ring fingers} $rows {
-    set row [llength $row_items]
-
-    # Standard cells sit on the row's centre line, with taps at both ends and between
-    if {$ring eq "cells"} {
-        set items {}
-        set x [expr {$margin + 0.8}]
-        set count 0
-        foreach {name cell nets} [concat {TAP tapvpwrvgnd_1 {}} $cells {TAP tapvpwrvgnd_1 {}}] {
-            if {$name ne "TAP" && $count > 0 && $count % $taps_every == 0} {
-                set tap [stdcell tapvpwrvgnd_1]
-                lappend items [list $tap $x -1.36]
-                terminal $row VDDA [expr {$x + 0.23}] 1.36 up
-                terminal $row VSSA [expr {$x + 0.23}] -1.36 down
-                set x [expr {$x + $cell_width($tap)}]
-            }
-            set cell [stdcell $cell]
-            lappend items [list $cell $x -1.36]
-            if {$name eq "TAP"} {
-                terminal $row VDDA [expr {$x + 0.23}] 1.36 up
-                terminal $row VSSA [expr {$x + 0.23}] -1.36 down
-            } else {
-                incr count
-            }
-
-            # Take each pin from its label nearest mid-cell, over the rail that no other pin lies beyond
-            foreach {pin net} $nets {
-                set spots [lsort -real -index 1 [dict get $pins($cell) $pin]]
-                set spots [lsort -command {apply {{a b} {expr {abs([lindex $a 1] - 1.36) < abs([lindex $b 1] - 1.36) ? -1 : 1}}}} $spots]
-                lassign [lindex $spots 0] px py
-                if {$py < 0.4 || $py > 2.32} { error "$name pin $pin has no label clear of the rails" }
-                set side up
-                dict for {other spots} $pins($cell) {
-                    foreach spot $spots {
-                        lassign $spot ox oy
-                        if {$other ne $pin && abs($ox - $px) < 0.5 && $oy > $py} { set side down }
-                    }
-                }
-                set px [expr {$x + $px}]
-                set py [expr {$py - 1.36}]
-                set end [expr {$side eq "up" ? 2.05 : -2.05}]
-                lappend hops [list $row $px $py $end]
-                terminal $row $net $px $end $side via1
-            }
-            set x [expr {$x + $cell_width($cell)}]
-        }
-        lappend row_items $items
-        lappend row_half 2.35
-        lappend row_width [expr {$x + $margin + 0.8}]
-        continue
-    }
+# Standard cells sit on the row's centre line from x, with taps at both ends and between
+proc lay_cells {row x} {
+    global cells taps_every cell_width pins hops
     set items {}
-    set cursor [expr {$margin + 0.8}]
+    set count 0
+    foreach {name cell nets} [concat {TAP tapvpwrvgnd_1 {}} $cells {TAP tapvpwrvgnd_1 {}}] {
+        if {$name ne "TAP" && $count > 0 && $count % $taps_every == 0} {
+            set tap [stdcell tapvpwrvgnd_1]
+            lappend items [list $tap $x -1.36]
+            terminal $row VDDA [expr {$x + 0.23}] 1.36 up
+            terminal $row VSSA [expr {$x + 0.23}] -1.36 down
+            set x [expr {$x + $cell_width($tap)}]
+        }
+        set cell [stdcell $cell]
+        lappend items [list $cell $x -1.36]
+        if {$name eq "TAP"} {
+            terminal $row VDDA [expr {$x + 0.23}] 1.36 up
+            terminal $row VSSA [expr {$x + 0.23}] -1.36 down
+        } else {
+            incr count
+        }
+
+        # Take each pin from its label nearest mid-cell, over the rail that no other pin lies beyond
+        foreach {pin net} $nets {
+            set spots [lsort -real -index 1 [dict get $pins($cell) $pin]]
+            set spots [lsort -command {apply {{a b} {expr {abs([lindex $a 1] - 1.36) < abs([lindex $b 1] - 1.36) ? -1 : 1}}}} $spots]
+            lassign [lindex $spots 0] px py
+            if {$py < 0.4 || $py > 2.32} { error "$name pin $pin has no label clear of the rails" }
+            set side up
+            dict for {other spots} $pins($cell) {
+                foreach spot $spots {
+                    lassign $spot ox oy
+                    if {$other ne $pin && abs($ox - $px) < 0.5 && $oy > $py} { set side down }
+                }
+            }
+            set px [expr {$x + $px}]
+            set py [expr {$py - 1.36}]
+            set end [expr {$side eq "up" ? 2.05 : -2.05}]
+            lappend hops [list $row $px $py $end]
+            terminal $row $net $px $end $side via1
+        }
+        set x [expr {$x + $cell_width($cell)}]
+    }
+    return [list $items 2.35 $x]
+}
+
+# Fingers sit on the row's centre line from x, each with its own diffusion
+proc lay_fingers {row ring fingers x} {
+    global device_table resistor_table finger_count outline pad ends gap resistor_gap bend margin
+    set items {}
     set half 0
 
-    # Dummies copy the row's first finger
+    # Dummies copy the group's first finger
     set first [lindex [lsearch -all -inline -not $fingers D] 0]
     if {[dict exists $device_table $first]} {
         lassign [dict get $device_table $first] kind w l count
         set dummy [list [generate $kind [list w [expr {double($w) / $count}] l $l nf 1 guard 0 topc 1 botc 0]] $l]
     }
+    set cursor $x
     foreach name $fingers {
         if {[dict exists $resistor_table $name]} {
             lassign [dict get $resistor_table $name] kind w l segments a b body
@@ -312,30 +300,53 @@ foreach {ring fingers} $rows {
             dict incr finger_count $name
         }
         lassign $outline($cell) x0 y0 x1 y1
-        set x [expr {$cursor - $x0}]
-        set cursor [expr {$x + $x1 + $gap}]
+        set cx [expr {$cursor - $x0}]
+        set cursor [expr {$cx + $x1 + $gap}]
         set half [expr {max($half, -$y0, $y1)}]
-        lappend items [list $cell $x]
+        lappend items [list $cell $cx]
 
         if {[dict exists $resistor_table $name]} {
             set cursor [expr {$cursor + $resistor_gap}]
             foreach net [list $a $b] end $ends($cell) {
                 lassign $end ex0 ey0 ex1 ey1
-                terminal $row $net [expr {$x + ($ex0 + $ex1) / 2.0}] [expr {($ey0 + $ey1) / 2.0}] down mcon
+                terminal $row $net [expr {$cx + ($ex0 + $ex1) / 2.0}] [expr {($ey0 + $ey1) / 2.0}] down mcon
             }
             continue
         }
         if {$name eq "D"} { lassign [list $ring $ring $ring] d g s }
         set offset [expr {$l / 2.0 + 0.145}]
-        terminal $row $d [expr {$x - $offset}] 0 down
-        terminal $row $s [expr {$x + $offset}] 0 down
-        terminal $row $g $x $pad($cell) up
+        terminal $row $d [expr {$cx - $offset}] 0 down
+        terminal $row $s [expr {$cx + $offset}] 0 down
+        terminal $row $g $cx $pad($cell) up
     }
-    set half [expr {$half + $margin}]
-    terminal $row $ring 0.45 $half up mcon
+    return [list $items [expr {$half + $margin}] [expr {$cursor - $gap}]]
+}
+
+# Lay out each row's groups from x 0, left to right, each in its own guard ring
+set row_items {}
+set row_half {}
+set groups {}
+set hops {}
+foreach tier $rows {
+    set row [llength $row_half]
+    set items {}
+    set half 0
+    set x 0
+    foreach {ring fingers} $tier {
+        if {$ring eq "cells"} {
+            lassign [lay_cells $row [expr {$x + $margin + 0.8}]] placed group_half right
+        } else {
+            lassign [lay_fingers $row $ring $fingers [expr {$x + $margin + 0.8}]] placed group_half right
+            terminal $row $ring [expr {$x + 0.45}] $group_half up mcon
+        }
+        set right [expr {$right + $margin}]
+        lappend groups [list $row $ring $x $right $group_half]
+        set items [concat $items $placed]
+        set half [expr {max($half, $group_half)}]
+        set x [expr {$right + $group_gap_x}]
+    }
     lappend row_items $items
     lappend row_half $half
-    lappend row_width [expr {$cursor - $gap + $margin}]
 }
 dict for {name count} $finger_count {
     if {$count != [lindex [dict get $device_table $name] 3]} { error "$name has $count fingers placed" }
@@ -377,8 +388,8 @@ for {set c 0} {$c <= [llength $row_half]} {incr c} {
 # Give a vertical wire to every net that spans channels, and to every port. Nets that would pass over
 # the input pair, or meet a capacitor, take the band left of the rows, the others run over their devices.
 set quiet_span {}
-foreach {ring fingers} $rows half $row_half cy $row_y {
-    if {[llength [lsearch -all -inline -regexp $fingers $quiet]]} {
+foreach tier $rows half $row_half cy $row_y {
+    if {[llength [lsearch -all -inline -regexp [concat {*}$tier] $quiet]]} {
         lappend quiet_span [list [expr {$cy - $half}] [expr {$cy + $half}]]
     }
 }
@@ -473,22 +484,25 @@ foreach {name w l top_net bottom_net facing} $capacitors {
     reach $top_net $strap
 }
 
-# Place the rows and draw their guard rings
-foreach items $row_items half $row_half width $row_width cy $row_y {ring fingers} $rows {
-    set kind psub
+# Place the rows and draw a guard ring around each group of devices
+foreach items $row_items cy $row_y {
     foreach item $items {
         lassign $item cell x dy
         place $cell [expr {$row_x + $x}] [expr {$cy + ($dy eq "" ? 0 : $dy)}]
-        if {[string match *pfet* $cell]} { set kind nwell }
     }
+}
+foreach group $groups {
+    lassign $group row ring x0 x1 half
     if {$ring eq "cells"} continue
-    set x1 [expr {$row_x + $width}]
-    box values [on_grid $row_x] [on_grid [expr {$cy - $half}]] [on_grid $x1] [on_grid [expr {$cy + $half}]]
+    set cy [lindex $row_y $row]
+    set x0 [expr {$row_x + $x0}]
+    set x1 [expr {$row_x + $x1}]
+    box values [on_grid $x0] [on_grid [expr {$cy - $half}]] [on_grid $x1] [on_grid [expr {$cy + $half}]]
     units default
-    if {$kind eq "nwell"} { sky130::guard_ring_draw nsc nsd } else { sky130::guard_ring_draw psc psd }
+    if {$ring eq "VSSA"} { sky130::guard_ring_draw psc psd } else { sky130::guard_ring_draw nsc nsd }
     units microns
-    if {$kind eq "nwell"} {
-        rect nwell [expr {$row_x - 0.4}] [expr {$cy - $half - 0.4}] [expr {$x1 + 0.4}] [expr {$cy + $half + 0.4}]
+    if {$ring ne "VSSA"} {
+        rect nwell [expr {$x0 - 0.4}] [expr {$cy - $half - 0.4}] [expr {$x1 + 0.4}] [expr {$cy + $half + 0.4}]
     }
 }
 
