@@ -102,6 +102,7 @@ set ports {VDDA VSSA INP OUT GATE HOLD RESET ARM PEAK PD IB}
 
 # Band of vertical wires from the left: the bottom plates' net first, then the hold node shielded by a supply
 set spine_order {VSSA CH VDDA TRKR}
+set shielded CH
 
 # No other net's vertical wire crosses the rows of these devices
 set quiet {XMA1|XMA2}
@@ -358,6 +359,14 @@ foreach t $terminals {
     lassign $t row net x y side
     set slot [expr {$side eq "up" ? [list [expr {$row + 1}] lower] : [list $row upper]}]
     if {![dict exists $slots $slot] || $net ni [dict get $slots $slot]} { dict lappend slots $slot $net }
+}
+
+# Put the hold node's tracks at the outer edge of their group, beside a supply track
+dict for {slot nets} $slots {
+    if {$shielded ni $nets} continue
+    set supply [lsearch -inline -regexp $nets {^(VSSA|VDDA)$}]
+    set order [concat $shielded $supply [lsearch -all -inline -not -regexp $nets "^($shielded|$supply)\$"]]
+    dict set slots $slot [expr {[lindex $slot 1] eq "upper" ? [lreverse $order] : $order}]
 }
 
 # Stack channels and rows from y 0 up
