@@ -107,19 +107,18 @@ set shielded CH
 # No other net's vertical wire crosses the rows of these devices
 set quiet {XMA1|XMA2}
 
-# Wiring pitches in um
-set gap 0.35
-set group_gap_x 2.5
+# Spacing in um
+set finger_gap 0.35
+set group_gap 2.5
 set resistor_gap 0.6
+set margin 0.6
+set clearance 0.8
+set track_pitch 0.5
+set track_group_gap 0.4
+set spine_pitch 0.8
 
 # Extraction counts each bend of a snake resistor this much shorter than its drawn segments
 set bend 0.3322
-set margin 0.6
-set track_pitch 0.5
-set spine_pitch 0.8
-
-set clearance 0.8
-set group_gap 0.4
 
 # Geometry helpers
 proc on_grid {x} { expr {round($x * 200) / 200.0} }
@@ -276,7 +275,7 @@ proc lay_cells {row x} {
 
 # Fingers sit on the row's centre line from x, each with its own diffusion
 proc lay_fingers {row ring fingers x} {
-    global device_table resistor_table finger_count outline pad ends gap resistor_gap bend margin
+    global device_table resistor_table finger_count outline pad ends finger_gap resistor_gap bend margin
     set items {}
     set half 0
 
@@ -302,7 +301,7 @@ proc lay_fingers {row ring fingers x} {
         }
         lassign $outline($cell) x0 y0 x1 y1
         set cx [expr {$cursor - $x0}]
-        set cursor [expr {$cx + $x1 + $gap}]
+        set cursor [expr {$cx + $x1 + $finger_gap}]
         set half [expr {max($half, -$y0, $y1)}]
         lappend items [list $cell $cx]
 
@@ -320,7 +319,7 @@ proc lay_fingers {row ring fingers x} {
         terminal $row $s [expr {$cx + $offset}] 0 down
         terminal $row $g $cx $pad($cell) up
     }
-    return [list $items [expr {$half + $margin}] [expr {$cursor - $gap}]]
+    return [list $items [expr {$half + $margin}] [expr {$cursor - $finger_gap}]]
 }
 
 # Lay out each row's groups from x 0, left to right, each in its own guard ring
@@ -344,7 +343,7 @@ foreach tier $rows {
         lappend groups [list $row $ring $x $right $group_half]
         set items [concat $items $placed]
         set half [expr {max($half, $group_half)}]
-        set x [expr {$right + $group_gap_x}]
+        set x [expr {$right + $group_gap}]
     }
     lappend row_items $items
     lappend row_half $half
@@ -352,6 +351,7 @@ foreach tier $rows {
 dict for {name count} $finger_count {
     if {$count != [lindex [dict get $device_table $name] 3]} { error "$name has $count fingers placed" }
 }
+puts "$top: [dict size $finger_count] devices and [expr {[llength $cells] / 3}] standard cells in [llength $row_half] rows"
 
 # Give every net a track in each channel it reaches: the row below uses the lower group, the row above the upper
 set slots {}
@@ -381,7 +381,7 @@ for {set c 0} {$c <= [llength $row_half]} {incr c} {
         dict set track_y "$c lower $net" $base
         set base [expr {$base + $track_pitch}]
     }
-    set base [expr {$base + $group_gap}]
+    set base [expr {$base + $track_group_gap}]
     foreach net $upper {
         dict set track_y "$c upper $net" $base
         set base [expr {$base + $track_pitch}]
@@ -470,6 +470,8 @@ set spine_ends {}
 proc reach {net y} {
     dict lappend ::spine_ends $net $y
 }
+
+puts "$top: [llength $band] vertical wires in the band, [llength $local] over the rows"
 
 # Capacitors: bottom plate joined to the leftmost wire in metal 3, top plate over it in metal 4
 foreach {name w l top_net bottom_net facing} $capacitors {
@@ -572,14 +574,13 @@ dict for {net ys} $spine_ends {
     rect metal3 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
 }
 
+puts "$top: [llength $terminals] terminals on [dict size $track_x] tracks"
+
 # Label the ports on their vertical wires, in the schematic's order
 set index 0
 foreach net $ports {
     incr index
-    if {![dict exists $spine_ends $net]} {
-        puts "port $net has no wire"
-        continue
-    }
+    if {![dict exists $spine_ends $net]} { error "port $net has no wire" }
     set sx [dict get $spine_x $net]
     set ytop [expr {max([tcl::mathfunc::max {*}[dict get $spine_ends $net]] + 0.2, [tcl::mathfunc::min {*}[dict get $spine_ends $net]] + 0.8)}]
     box values [on_grid [expr {$sx - 0.2}]] [on_grid [expr {$ytop - 0.4}]] [on_grid [expr {$sx + 0.2}]] [on_grid $ytop]
@@ -589,7 +590,9 @@ foreach net $ports {
 
 # Write the layout
 select top cell
-puts "$top: [box values] um"
+lassign [box values] x0 y0 x1 y1
+puts [format "%s: %.2f x %.2f um, written to %s" $top [expr {$x1 - $x0}] [expr {$y1 - $y0}] $out]
+cellname delete (UNNAMED)
 writeall force
 gds write $top.gds
 quit -noprompt
