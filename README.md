@@ -14,7 +14,7 @@ A positive input charge steps the amplifier output B down by Q/Cf. The CR differ
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jinpeak.toml` of CI on 2026-12-23, on the schematic netlists (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
+Every figure below comes from one `signoff run signoff/jinpeak.toml` of CI on 2026-12-23, on the schematic netlists (before the peak detect and hold core was drawn), at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -34,15 +34,50 @@ Every figure below comes from one `signoff run signoff/jinpeak.toml` of CI on 20
 | pdh_pm: worst of track (30 nA to 3 uA, 0.2 to 0.8 V) and hold | at least 45 deg | 59.2 | 58.2 | 57.0 | met |
 | startup: bias settling from a supply ramp and from PD release | at most 10 us | 0.08 | 3.14 | 0.06 | met |
 
+### Peak detect and hold core layout
+
+The core and its hold capacitor CH are drawn by layout/jp_pdh_core.tcl, which `make layout` runs in Magic to write build/layout/jp_pdh_core.mag and jp_pdh_core.gds. Its devices come from the kit's Magic generators, and its decode logic is a row of kit standard cells (sky130_fd_sc_hd) with their taps. The input pair is split into eight fingers a side, interdigitated ABBA over BAAB with a dummy at each end, and the steering pair, the tail mirror and the load mirror are matched the same way. The sink diode and the sink sit side by side, and every group of devices has its own guard ring.
+
+Each terminal is wired straight up or down in metal 1 to a metal 2 track in the channel next to its row, and the tracks of a net meet on a vertical metal 3 wire. Nets that would pass over the input pair, and the capacitor plates, use the band of vertical wires left of the rows, where CH runs between VSSA and VDDA. No other wire crosses CH, and each track of CH lies at the edge of its channel beside a supply track. The device sizes are in the script's tables, so a resize is a one-line change.
+
+![Layout of jp_pdh_core](doc/jp_pdh_core.png)
+
+*jp_pdh_core as drawn by layout/jp_pdh_core.tcl at commit f6f211b, pictured by `make layout-png` from the GDS of the sign-off run below. CH is the large capacitor at the upper left, the delay capacitor is at the lower left, and the input pair is the middle group of the two upper rows.*
+
+A `signoff run signoff/jp_pdh_core.toml` on 2026-12-23, run on the layout of commit f6f211b outside CI, ended in SIGNOFF PASS:
+
+| Check or row | Result |
+|---|---|
+| drc: kit's KLayout deck and Magic's full rules | no violation |
+| lvs: layout against build/jp_pdh_core.spice | 121 devices and 11 ports match |
+| core_droop: extracted core and CH alone, held 10 us at ff, from 0.2, 0.5 and 0.75 V | 0.015 to 0.022 mV (at most 1 mV) |
+| area (jp_pdh_core.area_um2) | 29,565 um² (152.7 x 193.6 um) |
+| faults: XCH's top plate drawn on INN | caught by lvs |
+
+In signoff/jinpeak.toml the core has its layout key, so every bench that holds it simulates its extracted netlist (capacitance only). These `signoff sim` runs of the same commit, without mismatch, compare it with the schematic:
+
+| Bench and corner | Figure | Extracted core | Schematic |
+|---|---|---|---|
+| droop, ff (0.2, 0.35, 0.75 V) | droop_mv | 0.015, 0.017, 0.022 | 0.016, 0.018, 0.024 |
+| core_droop, ff (0.2, 0.5, 0.75 V) | droop_mv | 0.015, 0.019, 0.022 | 0.016, 0.020, 0.024 |
+| pdh_error, ss at -20 C | threshold_mv | 8.76 | 8.66 |
+| pdh_error, ss at -20 C | error_mv at 2 and 18 fC | -3.98, +2.09 | -3.41, +3.33 |
+| pdh_error, ss at 85 C | threshold_mv | 9.01 | 9.14 |
+| function, tt | gain_mv_fc | 25.61 | 25.52 |
+
+At ss and 85 C the arming threshold is above the 9 mV that pdh_error accepts on the schematic too, so that bench prints no error figure there. The comparator node X is the layout's most sensitive net: its 21 fF of wiring raise the threshold by about 0.4 mV.
+
 The rows of the model, the controller's logic bench and its flow are not built yet. They, and every other part of the specification not built yet, are listed in `signoff/pending`. The crossed corners run so far are in doc/crossings.rst.
 
 ## Commands
 
-You need the tools on this machine's PATH (ngspice, xschem, Icarus Verilog), the sky130A kit under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command.
+You need the tools on this machine's PATH (ngspice, xschem, Icarus Verilog, Magic), the sky130A kit under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command. The layout picture also needs a Python with KLayout's module, named by `PYTHON_EXE`.
 
 ```
-make          # netlists the leaf cells, compiles the controller and runs the function bench at typical
-make check    # the unit tests, then `signoff run` on every configuration in signoff/, as CI does
+make              # netlists the leaf cells, compiles the controller and runs the function bench at typical
+make layout       # draws the peak detect and hold core into build/layout/ with Magic
+make layout-png   # redraws doc/jp_pdh_core.png from that layout with KLayout
+make check        # the layout, the unit tests, then `signoff run` on every configuration in signoff/, as CI does
 ```
 
 `make` prints the function bench's figures, among them the held output after 10 fC (`held`, in V), the baseline it is measured from (`base`) and the gain (`gain_mv_fc`). `make CORNER=ss_1v62_m20C` runs it at another corner. The bench's own log, with a line for each check it made, is under `build/signoff/jinpeak.sim.function/`.
@@ -89,8 +124,9 @@ In TRACK the controller ignores PEAK for three clocks, which flushes the PEAK sy
 | rtl/ | the controller jp_ctrl |
 | benches/ | one ngspice deck per bench of the specification's rows |
 | jinpeak/ | the linearity measurement used by the linearity bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws jp_pdh_core, and the script that pictures it |
+| signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | the design review table and the design failures met |
+| doc/ | the design review table, the design failures met and the picture of the core's layout |
 
 The leaf schematics were placed from device lists by scratch scripts that are not part of the project. The schematics are the design sources now, and later changes are made in them.
