@@ -110,7 +110,7 @@ set ports {VDDA VSSA INP OUT GATE HOLD RESET ARM PEAK PD IB}
 set spine_order {VSSA CH VDDA TRKR}
 set shielded CH
 
-# No other net's vertical wire crosses the rows of these devices
+# No vertical wire of a logic net crosses the rows of these devices
 set quiet {XMA1|XMA2}
 
 # Spacing in um
@@ -400,8 +400,9 @@ for {set c 0} {$c <= [llength $row_half]} {incr c} {
     }
 }
 
-# Give a vertical wire to every net that spans channels, and to every port. Nets that would pass over
-# the input pair, or meet a capacitor, take the band left of the rows, the others run over their devices.
+# Give a vertical wire to every net that spans channels, and to every port. Logic nets that would pass
+# over the input pair, and the capacitor plates, take the band left of the rows; the others run over
+# their devices.
 set quiet_span {}
 foreach tier $rows half $row_half cy $row_y {
     if {[llength [lsearch -all -inline -regexp [concat {*}$tier] $quiet]]} {
@@ -415,6 +416,10 @@ dict for {slot y} $track_y {
     dict incr slot_count $net
     dict lappend net_span $net $y
 }
+set logic_nets {}
+foreach {name cell nets} $cells {
+    foreach {pin net} $nets { if {$net ni $logic_nets} { lappend logic_nets $net } }
+}
 set band $spine_order
 set local {}
 foreach net [concat $ports [lsort [dict keys $slot_count]]] {
@@ -426,7 +431,7 @@ foreach net [concat $ports [lsort [dict keys $slot_count]]] {
     foreach span $quiet_span {
         if {$y0 < [lindex $span 1] && $y1 > [lindex $span 0]} { set crosses 1 }
     }
-    if {$crosses} { lappend band $net } else { lappend local $net }
+    if {$crosses && $net in $logic_nets} { lappend band $net } else { lappend local $net }
 }
 
 # Put the capacitors in the left column and the band to the right of it
