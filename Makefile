@@ -5,6 +5,9 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27C
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 -s jp_ctrl
+CELL_MODELS := -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
+BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp
 
 .PHONY: all netlist rtl test check clean
 
@@ -13,7 +16,7 @@ all: netlist rtl
 
 netlist: $(NETLISTS)
 
-rtl: build/jp_ctrl.vvp
+rtl: build/jp_ctrl.vvp $(BENCH_CONTROLLERS)
 
 # Netlist one leaf as a subcircuit
 build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -24,8 +27,12 @@ build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # Compile the controller for d_cosim
 build/jp_ctrl.vvp: rtl/jp_ctrl.sv
 	@mkdir -p build
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s jp_ctrl -o $@ $< \
-		-l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
+	$(IVERILOG) -o $@ $< $(CELL_MODELS)
+
+# Compile a copy that wakes 1 us after ENABLE, for benches that start from an active operating point
+build/jp_ctrl_wake1us.vvp: rtl/jp_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -P jp_ctrl.WAKE_MIN=20 -o $@ $< $(CELL_MODELS)
 
 test:
 	python3 -m pytest -q tests

@@ -1,20 +1,28 @@
 pdh_error: held peak minus input minimum, and the arming threshold
 
+.include $ROOT/spice/jp_ctrl_io.spice
+
+* The controller is a copy that wakes 1 us after ENABLE, because the core starts from an
+* operating point with its bias on. Its timing from the first reset on is the product's.
+.model jp_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/jp_ctrl_wake1us.vvp"]
+
 .param vbl=0.8 slope=4k
 
 vdd vdda 0 {vdd}
+vddd vddd 0 {vdd}
 ib ib 0 dc 10u
 vpd pd 0 0
 cout out 0 2p
 
 * Drive INP with a threshold ramp, then CR-RC4 pulses of 2 fC and 18 fC below the baseline.
-* Swap this subcircuit for the shaper output stage when it is ready.
+* TRACK opens at 5.5 us, after the first reset. The ramp starts once PEAK is watched and stops
+* at 20 mV, which closes the gate and returns it to the baseline during the hold.
 .subckt pulse_source out
 .param tau=250n
 bshape shape 0 v = {vbl}
-+ - (time > 3u && time < 9.9u ? min({slope}*(time-3u), 12m) : 0)
-+ - (time > 13u ? 0.05*pow((time-13u)/{tau},4)*exp(4-(time-13u)/{tau}) : 0)/256
-+ - (time > 27u ? 0.45*pow((time-27u)/{tau},4)*exp(4-(time-27u)/{tau}) : 0)/256
++ - (time > 6.5u && time < 12.5u ? min({slope}*(time-6.5u), 20m) : 0)
++ - (time > 17u ? 0.05*pow((time-17u)/{tau},4)*exp(4-(time-17u)/{tau}) : 0)/256
++ - (time > 24u ? 0.45*pow((time-24u)/{tau},4)*exp(4-(time-24u)/{tau}) : 0)/256
 * Model a Sallen-Key output, inductive up to a few kilohms
 rout shape mid 20
 lout mid out 100u
@@ -24,43 +32,17 @@ cwire out 0 0.2p
 
 xsource inp pulse_source
 
-* Sequence as the controller does: ARM takes the arming charge off CH 0.2 us into track, PEAK is
-* ignored for 0.5 us, and the first rise of PEAK after a fall closes GATE 150 ns later.
-* RESET falls as GATE rises, as in the controller's move from reset to track.
-vwindow window 0 pwl(0 0 2u 0 2.01u 1 9.9u 1 9.91u 0 12u 0 12.01u 1 24.1u 1 24.11u 0 26.2u 0 26.21u 1)
-vholdwin holdwin 0 pwl(0 0 12u 0 12.01u 1 24.2u 1 24.21u 0 26u 0 26.01u 1 38.4u 1 38.41u 0)
-vrstwin rstwin 0 pwl(0 1 2u 1 2.01u 0 10u 0 10.01u 1 12u 1 12.01u 0 24.2u 0 24.21u 1 26.2u 1 26.21u 0)
-aadc [peak window holdwin rstwin] [peakd windowd holdwind resetd] adc
-.model adc adc_bridge(in_low=0.4 in_high=0.6)
-vblank blank 0 pwl(0 0 2.5u 0 2.51u 1 9.9u 1 9.91u 0 12.5u 0 12.51u 1 24.1u 1 24.11u 0 26.7u 0 26.71u 1)
-aadcb [blank] [blankd] adc
-ainv peakd peakn inv
-.model inv d_inverter(rise_delay=1n fall_delay=1n)
-afallclk [peakn blankd] fallclk and
-afallen vhigh fallclk vlow resetd fallen fallenb fallflop
-.model fallflop d_dff(clk_delay=1n reset_delay=1n)
-ariseclk [peakd fallen] riseclk and
-aflop vhigh riseclk vlow resetd closed openb flop
-.model flop d_dff(clk_delay=150n reset_delay=1n)
-avhigh vhigh pullup
-.model pullup d_pullup
-avlow vlow pulldown
-.model pulldown d_pulldown
-agate [windowd openb] gated and
-ahold [holdwind closedlate] holdd and
-adelay closed closedlate delay
-.model delay d_buffer(rise_delay=50n fall_delay=1n)
-.model and d_and(rise_delay=1n fall_delay=1n)
-adac [gated holdd resetd] [gatei holdi reseti] dac
-.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-rgate gatei gate 1k
-chgate gate 0 50f
-rhold holdi hold 1k
-chhold hold 0 50f
-rreset reseti reset 1k
-varmsrc armi 0 pwl(0 0 2.21u 0 2.212u {vdd} 2.31u {vdd} 2.312u 0 12.21u 0 12.212u {vdd} 12.31u {vdd} 12.312u 0 26.41u 0 26.412u {vdd} 26.51u {vdd} 26.512u 0)
-rarm armi arm 1k
-chreset reset 0 50f
+* Controller pins: 20 MHz clock, reset, enable, HOLD_CYCLES = 40, WAKE_CYCLES = 0
+vclk clk_src 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 200n 0 202n {vdd})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 300n 0 302n {vdd})
+ren en_src enable 1k
+vhi hi 0 {vdd}
+vlo lo 0 0
+xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
++ peak pd_ctrl restore gate hold reset arm valid jp_ctrl_io
 
 xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 
@@ -69,47 +51,60 @@ xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 
 .control
 set num_threads=1
-save v(inp) v(out) v(peak) v(hold) v(gate)
-tran 2n 39u
+save v(inp) v(out) v(peak) v(gate) v(valid)
+tran 10n 26.2u 0 25n
+
+* Find the end of the blanking in the first TRACK
+let t_track = -1
+meas tran t_track when v(gate)=0.9 rise=1 from=1u to=6.4u
+if t_track < 0
+  echo "pdh_error: no TRACK after the first reset"
+  quit 1
+end
+let t_blank = t_track + 600n
+meas tran peak_blank find v(peak) at=$&t_blank
+if peak_blank < 0.9
+  echo "pdh_error: PEAK low at the end of the blanking"
+  quit 1
+end
 
 echo "pdh_error: arming threshold from the ramp"
-meas tran tarm when v(peak)=0.9 fall=1 from=2.6u to=9.9u
-meas tran varm find v(inp) at=tarm
-let threshold = 1000*(0.8 - varm)
-echo "threshold_mv = $&threshold"
-
-echo "pdh_error: 2 fC acquisition"
-meas tran tfall2 when v(peak)=0.9 fall=1 from=13u to=15u
-meas tran trise2 when v(peak)=0.9 rise=1 from=13u to=15u
-meas tran tgate2 when v(gate)=0.9 fall=1 from=13u to=16u
-meas tran thold2 when v(hold)=0.9 rise=1 from=13u to=16u
-meas tran vmin2 min v(inp) from=13u to=tgate2
-meas tran vout2 find v(out) at=17u
-let error2 = 1000*(vout2 - vmin2)
-
-echo "pdh_error: 18 fC acquisition"
-meas tran tfall18 when v(peak)=0.9 fall=1 from=27u to=29u
-meas tran trise18 when v(peak)=0.9 rise=1 from=27u to=29u
-meas tran tgate18 when v(gate)=0.9 fall=1 from=27u to=30u
-meas tran thold18 when v(hold)=0.9 rise=1 from=27u to=30u
-meas tran vmin18 min v(inp) from=27u to=tgate18
-meas tran vout18 find v(out) at=31u
-let error18 = 1000*(vout18 - vmin18)
-
-* Time OUT settling to 1 mV after HOLD, from near the old baseline
-meas tran tsettle when v(out)=vout18+1m fall=last from=thold18 to=31u
-let settle = 1e9*(tsettle - thold18)
-echo "pdh_error: OUT settles to 1 mV in $&settle ns after HOLD"
-
-if threshold > 9
-  echo "pdh_error: threshold above 9 mV, no error figure"
-else
-  if threshold < 3
-    echo "pdh_error: threshold below 3 mV, no error figure"
-  else
-    echo "error_mv = $&error2"
-    echo "error_mv = $&error18"
-  end
+let t_arm = -1
+meas tran t_arm when v(peak)=0.9 fall=1 from=$&t_blank to=11.5u
+if t_arm < 0
+  echo "pdh_error: PEAK did not fall on the ramp"
+  quit 1
 end
+meas tran v_arm find v(inp) at=$&t_arm
+let threshold = 1000*(0.8 - v_arm)
+
+* Held value at the rise of VALID against the input minimum before the gate closed
+let errors = vector(2)
+let starts = vector(2)
+let starts[0] = 17u
+let starts[1] = 24u
+let index = 0
+while index < 2
+  let t_pulse = starts[index]
+  let t_window = t_pulse + 2.5u
+  let t_gate = -1
+  let t_valid = -1
+  meas tran t_gate when v(gate)=0.9 fall=1 from=$&t_pulse to=$&t_window
+  meas tran t_valid when v(valid)=0.9 rise=1 from=$&t_pulse to=$&t_window
+  if (t_gate < 0) | (t_valid < 0)
+    echo "pdh_error: no acquisition of the pulse at $&t_pulse s"
+    quit 1
+  end
+  meas tran v_min min v(inp) from=$&t_pulse to=$&t_gate
+  meas tran v_held find v(out) at=$&t_valid
+  let errors[index] = 1000*(v_held - v_min)
+  let index = index + 1
+end
+let error_small = errors[0]
+let error_large = errors[1]
+
+echo "threshold_mv = $&threshold"
+echo "error_mv = $&error_small"
+echo "error_mv = $&error_large"
 .endc
 .end
