@@ -1,4 +1,4 @@
-"""One ngspice run of a bench deck for each value of its parameters"""
+"""One ngspice run of a bench deck for each value of its parameters, or a single run"""
 
 import itertools
 import os
@@ -24,8 +24,6 @@ def parse_sweeps(arguments):
         for item in items:
             float(item)
         sweeps.append((name, items))
-    if not sweeps:
-        raise ValueError("no parameter to sweep")
     return sweeps
 
 
@@ -70,8 +68,8 @@ def run_one(deck_text, values, stem, root, header, netlist, folder):
 
 
 def main(argv):
-    if len(argv) < 3:
-        print("usage: python3 -m jinpeak.sweep DECK NAME=V1,V2,... [NAME=...]", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: python3 -m jinpeak.sweep DECK [NAME=V1,V2,...]...", file=sys.stderr)
         return 2
     deck = argv[1]
     try:
@@ -92,8 +90,8 @@ def main(argv):
     for number, combination in enumerate(runs, 1):
         values = dict(zip(names, combination))
         label = " ".join(f"{name}={value}" for name, value in values.items())
-        folder = os.path.join(work, "_".join(f"{name}{value}" for name, value in values.items()))
-        print(f"sweep: {stem} run {number} of {len(runs)}, {label}", flush=True)
+        folder = os.path.join(work, "_".join([stem] + [f"{name}{value}" for name, value in values.items()]))
+        print(f"sweep: {stem} run {number} of {len(runs)} {label}".rstrip(), flush=True)
         try:
             lines = run_one(deck_text, values, stem, root, header, netlist, folder)
         except (OSError, RuntimeError, ValueError) as error:

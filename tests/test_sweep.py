@@ -46,9 +46,8 @@ def test_bad_sweep_fails(argument):
         parse_sweeps([argument])
 
 
-def test_no_sweep_fails():
-    with pytest.raises(ValueError):
-        parse_sweeps([])
+def test_no_sweep_is_one_run():
+    assert parse_sweeps([]) == []
 
 
 def test_only_figures_points_and_messages_are_kept():
