@@ -2,87 +2,86 @@ Jinpeak wake-up from power-down
 
 .include $ROOT/spice/jp_shaper.spice
 .include $ROOT/spice/jp_channel.spice
+.include $ROOT/spice/jp_ctrl_io.spice
 
-* Supplies, and the reference that starts with the release
+* The controller is a copy that refreshes after 5 us of idle track, so that OUT is driven
+* again in several resets within the run. Its wake-up and the rest of its timing are the product's.
+.model jp_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/jp_ctrl_refresh5us.vvp"]
+
+* Supplies, and the reference that starts with ENABLE
 vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
 iref vdda iref dc 10u pwl(0 0 1u 0 1.1u 10u)
 
 * Detector
 cdet in 0 5p
 ileak 0 in 50p
 
-* Power-down released at 1 us, RESTORE for 10 us as the controller gives it
-vpd pd_src 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vrestore restore_src 0 dc 0 pwl(0 0 1u 0 1.002u {vdd} 11u {vdd} 11.002u 0)
-rpd pd_src pd 1k
-rrestore restore_src restore 1k
-
-* Zero-charge acquisitions every 2.5 us: reset 0.5 us, track 1.5 us, hold 0.5 us
-vreset reset_src 0 dc {vdd} pulse(0 {vdd} 1u 2n 2n 0.498u 2.5u)
-vgate gate_src 0 dc 0 pulse(0 {vdd} 1.55u 2n 2n 1.45u 2.5u)
-vhold hold_src 0 dc 0 pulse(0 {vdd} 3.05u 2n 2n 0.44u 2.5u)
-rreset reset_src reset 1k
-rgate gate_src gate 1k
-rhold hold_src hold 1k
+* Controller pins: 20 MHz clock, reset, ENABLE at 1 us, HOLD_CYCLES = 40, WAKE_CYCLES = 0
+vclk clk_src 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 200n 0 202n {vdd})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
+ren en_src enable 1k
+vhi hi 0 {vdd}
 vlo lo 0 0
-xch vdda 0 in iref out pd restore gate hold reset lo peak jp_channel
-cadc out 0 2p
 
-* Long power-down: IN a junction drop above VDDA, V_FB collapsed
-.ic v(in)={vdd+0.5} v(xch.v_fb)=0
+xch vdda 0 in iref out pd restore gate hold reset arm peak jp_channel
+cadc out 0 2p
+xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
++ peak pd restore gate hold reset arm valid jp_ctrl_io
+
+* Long power-down: IN a junction drop above VDDA, V_FB collapsed, PD high
+* PD is set too, because the controller's outputs are low in the operating point.
+.ic v(in)={vdd+0.5} v(xch.v_fb)=0 v(pd)={vdd}
 
 .control
 set num_threads=1
+save out pd reset
+tran 10n 36u 0 25n
 
-* Settled baseline from an independent operating point, in reset
-op
-let base_op = v(out)
-echo "wakeup: operating point OUT = $&base_op V"
-set base_op = $&base_op
+* Release of PD and the first reset
+let t_release = -1
+let t_reset = -1
+meas tran t_release when v(pd)=0.9 fall=1 from=0.5u to=5u
+meas tran t_reset when v(reset)=0.9 rise=1 from=1u to=34u
+if (t_release < 0) | (t_reset < 0)
+  echo "wakeup: no release of PD or no first reset"
+  quit 1
+end
+let wake_us = (t_reset - t_release)*1e6
+echo "wakeup: first reset $&wake_us us after PD falls"
+echo "wake_release $&t_release"
+echo "wake_reset $&t_reset"
+set release = $&t_release
 
-save out
-tran 10n 81u
-let count = 32
-let samples = vector(count)
-let times = vector(count)
+* OUT at the end of every reset, the baseline that the ADC reads
+let fall = 1
+let t_fall = 0
+while t_fall >= 0
+  let t_fall = -1
+  meas tran t_fall when v(reset)=0.9 fall=$&fall
+  if t_fall > 0
+    let t_read = t_fall - 20n
+    meas tran v_read find v(out) at=$&t_read
+    echo "wake_sample $&t_read $&v_read"
+  end
+  let fall = fall + 1
+end
+
+* OUT and RESET every 100 ns from the release, on a 10 ns grid
+linearize out v(reset)
 let index = 0
+let count = length(time)
 while index < count
-  let t_sample = 3.45u + index*2.5u
-  let value = -1
-  meas tran value find v(out) at=$&t_sample
-  if value < 0
-    echo "wakeup: no sample at $&t_sample"
-    quit 1
+  let t_point = time[index]
+  if t_point >= $release
+    let v_out = out[index]
+    let in_reset = v(reset)[index] > 0.9
+    echo "wake_point $&t_point $&v_out $&in_reset"
   end
-  let samples[index] = value
-  let times[index] = t_sample
-  let index = index + 1
+  let index = index + 10
 end
-
-* Last sample as the settled baseline, held to the operating point
-let settled = samples[count-1]
-let window_mv = abs(settled - $base_op)*1000
-echo "wakeup: settled OUT = $&settled V, $&window_mv mV from the operating point"
-if window_mv > 5
-  echo "wakeup: settled baseline outside the operating point window"
-  quit 1
-end
-
-* First sample within 2 mV for good
-let first = count
-let index = count - 1
-while index >= 0
-  if abs(samples[index] - settled) > 2m
-    break
-  end
-  let first = index
-  let index = index - 1
-end
-if first > count - 4
-  echo "wakeup: OUT not settled within the run"
-  quit 1
-end
-let wakeup_us = (times[first] - 1u)*1e6
-echo "wakeup_us = $&wakeup_us"
 .endc
 .end
