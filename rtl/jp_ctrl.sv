@@ -4,7 +4,7 @@
 
 module jp_ctrl #(
     parameter int RESTORE_CYCLES = 200,
-    parameter int WAKE_MIN = 400,
+    parameter int WAKE_MIN = 210,
     parameter int WAKE_MAX = 800,
     parameter int NULL_CYCLES = 4,
     parameter int ARM_CYCLES = 2,
