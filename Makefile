@@ -7,7 +7,7 @@ CORNER ?= tt_1v80_27C
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 -s jp_ctrl
 CELL_MODELS := -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
-BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp build/jp_ctrl_refresh5us.vvp
+BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp build/jp_ctrl_refresh5us.vvp build/jp_ctrl_wake1us_refresh2us.vvp
 
 .PHONY: all netlist rtl test check clean
 
@@ -38,6 +38,11 @@ build/jp_ctrl_wake1us.vvp: rtl/jp_ctrl.sv
 build/jp_ctrl_refresh5us.vvp: rtl/jp_ctrl.sv
 	@mkdir -p build
 	$(IVERILOG) -P jp_ctrl.REFRESH_CYCLES=100 -o $@ $< $(CELL_MODELS)
+
+# Compile a copy that wakes after 1 us and refreshes after 2 us of idle track, for the blind window
+build/jp_ctrl_wake1us_refresh2us.vvp: rtl/jp_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -P jp_ctrl.WAKE_MIN=20 -P jp_ctrl.REFRESH_CYCLES=40 -o $@ $< $(CELL_MODELS)
 
 test:
 	python3 -m pytest -q tests
