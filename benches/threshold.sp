@@ -16,11 +16,12 @@ cout out 0 2p
 
 * Ramps of 4 mV/us below the baseline, through a Sallen-Key output impedance
 * The first TRACK opens at 5.5 us. One ramp starts after 10 us of idle track and returns to
-* the baseline during its hold. The other starts once PEAK is watched in the next TRACK.
+* the baseline during its hold. The other starts once PEAK is watched in the next TRACK,
+* which opens between 23.8 and 24.5 us.
 .subckt ramp_source out
 bshape shape 0 v = {vbl}
 + - (time > 15.5u && time < 20.5u ? min({slope}*(time-15.5u), 16m) : 0)
-+ - (time > 25u ? min({slope}*(time-25u), 16m) : 0)
++ - (time > 25.5u ? min({slope}*(time-25.5u), 16m) : 0)
 rout shape mid 20
 lout mid out 100u
 rdamp mid out 2k
@@ -49,7 +50,7 @@ xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 .control
 set num_threads=1
 save v(inp) v(peak) v(gate)
-tran 10n 29.2u 0 25n
+tran 10n 29.7u 0 25n
 
 * Threshold after idle track, then fresh, each from the input at the end of its reset
 let track_from = vector(2)
@@ -61,9 +62,9 @@ let track_to[0] = 15u
 let ramp_starts[0] = 15.5u
 let ramp_ends[0] = 19.5u
 let track_from[1] = 20.5u
-let track_to[1] = 24.9u
-let ramp_starts[1] = 25u
-let ramp_ends[1] = 29.2u
+let track_to[1] = 25.4u
+let ramp_starts[1] = 25.5u
+let ramp_ends[1] = 29.7u
 let thresholds = vector(2)
 let index = 0
 while index < 2
@@ -78,7 +79,11 @@ while index < 2
     quit 1
   end
   let t_base = t_track - 20n
-  let t_blank = t_track + 600n
+  let t_blank = t_track + 900n
+  if t_blank >= t_ramp
+    echo "threshold: PEAK still blanked when the ramp at $&t_ramp s starts"
+    quit 1
+  end
   meas tran base find v(inp) at=$&t_base
   meas tran peak_blank find v(peak) at=$&t_blank
   let peak_idle = 9
