@@ -5,6 +5,9 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27C
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 -s jp_ctrl
+CELL_MODELS := -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
+BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp build/jp_ctrl_refresh5us.vvp build/jp_ctrl_wake1us_refresh2us.vvp
 
 .PHONY: all netlist rtl layout layout-png test check clean
 
@@ -13,7 +16,7 @@ all: netlist rtl
 
 netlist: $(NETLISTS)
 
-rtl: build/jp_ctrl.vvp
+rtl: build/jp_ctrl.vvp $(BENCH_CONTROLLERS)
 
 layout: build/layout/jp_pdh_core.gds
 
@@ -26,8 +29,22 @@ build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # Compile the controller for d_cosim
 build/jp_ctrl.vvp: rtl/jp_ctrl.sv
 	@mkdir -p build
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s jp_ctrl -o $@ $< \
-		-l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
+	$(IVERILOG) -o $@ $< $(CELL_MODELS)
+
+# Compile a copy that wakes 1 us after ENABLE, for benches that start from an active operating point
+build/jp_ctrl_wake1us.vvp: rtl/jp_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -P jp_ctrl.WAKE_MIN=20 -o $@ $< $(CELL_MODELS)
+
+# Compile a copy that refreshes after 5 us of idle track, for benches that watch OUT in many resets
+build/jp_ctrl_refresh5us.vvp: rtl/jp_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -P jp_ctrl.REFRESH_CYCLES=100 -o $@ $< $(CELL_MODELS)
+
+# Compile a copy that wakes after 1 us and refreshes after 2 us of idle track, for the blind window
+build/jp_ctrl_wake1us_refresh2us.vvp: rtl/jp_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -P jp_ctrl.WAKE_MIN=20 -P jp_ctrl.REFRESH_CYCLES=40 -o $@ $< $(CELL_MODELS)
 
 # Draw the peak detector core with the kit's Magic generators
 build/layout/jp_pdh_core.gds: layout/jp_pdh_core.tcl
