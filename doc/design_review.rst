@@ -124,17 +124,17 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - The arming threshold fired on noise at ff. It was a current times a poly resistor, so it rose with the resistor corner while the gain fell with the capacitor corner, and at ff two or three of 60 samples put it under 3 mV, within two sigma of the shaper output's noise.
      - high
      - The threshold is a counted charge taken off CH. From track entry the track loop nulls CH at a small push current, which puts stage A's offset into CH, then the controller's ARM pulse (two clocks) stops the push and an IB mirror takes the charge. The offset resistor is gone.
-     - RESULT_D1
+     - threshold bench (the threshold on a slow ramp with the controller's ARM sequence, fresh and after 10 us of idle track, against the rms noise of the same deck's .noise and the 0.5 fC peak), rows threshold_noise and threshold_margin at ss (-20 and 85 C) and threshold_noise_ff and threshold_margin_ff at ff, 30 samples each; pdh_error prints each sample's threshold
    * - D1a
      - A threshold that follows temperature alone cannot fit D1's window at every corner. The window narrows most at ss, 85 C.
      - high
      - The counted charge follows the MIM capacitors, as the gain does. Measured at ss, 85 C the shaper output's noise is 1.13 mV rms (noise bench, schematic), so the window there is 5.6 to 8.8 mV rather than the 8.4 to 8.7 mV first estimated.
-     - RESULT_D1A
+     - threshold bench (the threshold on a slow ramp with the controller's ARM sequence, fresh and after 10 us of idle track, against the rms noise of the same deck's .noise and the 0.5 fC peak), rows threshold_noise and threshold_margin at ss (-20 and 85 C) and threshold_noise_ff and threshold_margin_ff at ff, 30 samples each; pdh_error prints each sample's thresholdA
    * - D2
      - Under the controller's own timing the held value was short at small charges, because the sink kept conducting after the peak, and the linearity and pdh_error benches held the gate open on a PWL for 1.5 us past the peak, which the controller never does.
      - medium
      - The linearity and pdh_error benches run with the controller's sequence, and linearity prints the held minus the shaper peak at each charge.
-     - RESULT_D2
+     - linearity and pdh_error with the controller (jp_ctrl_io under d_cosim); linearity prints the held minus the shaper peak at each charge. The track-end offset now cancels with the hold offset through the null, but the held error under the controller has not been brought within the aimed +/-3 mV at every charge; the specification's +/-10 mV remains the gate
    * - D3
      - The leaf schematics were grids of devices joined only by net labels.
      - high
@@ -154,12 +154,12 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - Each refresh blinded the channel for its 0.5 us reset and the lead a pulse needs to fall by the threshold, 6 % of pulses at tt, and the idle-track creep through the lvt sink forced a refresh every 10 us.
      - high
      - The refresh reset lasts three clocks, and the sink's lower device is off while the sink is idle, which cuts the creep to about 0.2 mV in 10 us at ff, so the refresh comes after 100 us of idle track.
-     - RESULT_D6
+     - blind bench at tt (a 2 fC pulse swept in 100 ns steps across a refresh and across a post-hold reset, with the controller), row refresh_loss
    * - D7
      - The wakeup bench made its own resets from a PWL source, so its figure was not the controller's, and WAKE_CYCLES of 1023 put the first reset at 51 us.
      - medium
      - The wakeup bench runs with the controller, and WAKE_CYCLES is clamped to WAKE_MIN..WAKE_MAX.
-     - RESULT_D7
+     - wakeup bench with the controller, judged against an independent .op, rows wakeup and wakeup_fast; WAKE_MIN (210 clocks) is set from its worst figure
    * - D8
      - No model figure can catch a circuit fault, and the model must read the baseline one hold offset below V_BL.
      - medium
