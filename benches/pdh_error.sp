@@ -61,7 +61,7 @@ if t_track < 0
   echo "pdh_error: no TRACK after the first reset"
   quit 1
 end
-let t_blank = t_track + 900n
+let t_blank = t_track + 1200n
 meas tran peak_blank find v(peak) at=$&t_blank
 if peak_blank < 0.9
   echo "pdh_error: PEAK low at the end of the blanking"

@@ -79,7 +79,7 @@ while index < 2
     quit 1
   end
   let t_base = t_track - 20n
-  let t_blank = t_track + 900n
+  let t_blank = t_track + 1200n
   if t_blank >= t_ramp
     echo "threshold: PEAK still blanked when the ramp at $&t_ramp s starts"
     quit 1

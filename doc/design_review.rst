@@ -134,7 +134,7 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - Under the controller's own timing the held value was short at small charges, because the sink kept conducting after the peak, and the linearity and pdh_error benches held the gate open on a PWL for 1.5 us past the peak, which the controller never does.
      - medium
      - The linearity and pdh_error benches run with the controller's sequence, and linearity prints the held minus the shaper peak at each charge.
-     - linearity and pdh_error with the controller (jp_ctrl_io under d_cosim); linearity prints the held minus the shaper peak at each charge. The track-end offset now cancels with the hold offset through the null, but the held error under the controller has not been brought within the aimed +/-3 mV at every charge; the specification's +/-10 mV remains the gate
+     - linearity and pdh_error with the controller (jp_ctrl_io under d_cosim); linearity prints the held minus the shaper peak at each charge. The sink has not been changed to stop at the peak, and the aim of +/-3 mV at every charge and corner is not reached (listed in signoff/pending); the specification's +/-10 mV remains the gate
    * - D3
      - The leaf schematics were grids of devices joined only by net labels.
      - high

@@ -92,3 +92,8 @@ The arming threshold was a current times a res_high_po resistor in one source of
 3. The counted charge after a null. From track entry until ARM, a push current of about 70 nA flows into CH and the track loop holds CH where the sink takes exactly that current, which puts stage A's offset into CH. ARM then stops the push and takes the counted charge, so the offset cancels as it does in hold. The spread is 0.34 mV rms at ss, -20 C (6.9 to 8.1 mV), and the nominal thresholds are 8.2 mV at tt, 6.8 mV at ss, -20 C, 8.0 mV at ss, 85 C and 9.6 mV at ff. This scheme went in.
 
 On the way, three more faults turned up. Switching the arming mirror's gate shared the diode's charge with the large output gate, so the current took about 1 us to build and a 100 ns pulse delivered a third of its charge; the switch now sits in the drain. The idle sink gate rested at about 0.1 V, where the lvt sink leaked enough to lower CH by 1.8 to 3.6 mV in 10 us at ff, 85 C. The sink's lower device is now on only while the comparator sees conduction or the null runs, which brings the creep to 0.2 mV in 10 us at ff (nominal scratch runs). And an hvt push switch of L = 0.5 um leaked 37 nA into CH at ss, 85 C with CH at 0.2 V, which raised the held 18 fC value by 12 mV over 2.5 us of hold; at L = 1 um it leaks under 1 fA in the same operating point.
+
+Blanking against the comparator's recovery
+------------------------------------------
+
+With the controller blanking PEAK for 18 clocks, the pdh_error bench found PEAK still low at the end of the blanking in its mismatch samples at ss on the extracted core, so the controller would have taken the end of the arming as a fall. The comparator node X is pulled up by a small current, and the extracted core adds about 21 fF of wiring to it. The blanking is now 24 clocks (1.2 us).

@@ -8,7 +8,7 @@ module jp_ctrl #(
     parameter int WAKE_MAX = 800,
     parameter int NULL_CYCLES = 10,
     parameter int ARM_CYCLES = 2,
-    parameter int BLANK_CYCLES = 18,
+    parameter int BLANK_CYCLES = 24,
     parameter int REFRESH_CYCLES = 2000,
     parameter int RESET_CYCLES = 3,
     parameter int SETTLE_CYCLES = 80,
