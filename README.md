@@ -38,34 +38,35 @@ Every figure below comes from one `signoff run signoff/jinpeak.toml` of CI on 20
 
 The core and its hold capacitor CH are drawn by layout/jp_pdh_core.tcl, which `make layout` runs in Magic to write build/layout/jp_pdh_core.mag and jp_pdh_core.gds. Its devices come from the kit's Magic generators, and its decode logic is a row of kit standard cells (sky130_fd_sc_hd) with their taps. The input pair is split into eight fingers a side, interdigitated ABBA over BAAB with a dummy at each end, and the steering pair, the tail mirror and the load mirror are matched the same way. The sink diode and the sink sit side by side, and every group of devices has its own guard ring.
 
-Each terminal is wired straight up or down in metal 1 to a metal 2 track in the channel next to its row, and the tracks of a net meet on a vertical metal 3 wire. Nets that would pass over the input pair, and the capacitor plates, use the band of vertical wires left of the rows, where CH runs between VSSA and VDDA. No other wire crosses CH, and each track of CH lies at the edge of its channel beside a supply track. The device sizes are in the script's tables, so a resize is a one-line change.
+Each terminal is wired straight up or down in metal 1 to a metal 2 track in the channel next to its row, and the tracks of a net meet on a vertical metal 3 wire. Logic nets that would pass over the input pair, and the capacitor plates, use the band of vertical wires left of the rows, where CH runs between VSSA and VDDA. No other wire crosses CH, and each track of CH lies at the edge of its channel beside a supply track. The device sizes are in the script's tables, so a resize is a one-line change.
 
 ![Layout of jp_pdh_core](doc/jp_pdh_core.png)
 
-*jp_pdh_core as drawn by layout/jp_pdh_core.tcl at commit f6f211b, pictured by `make layout-png` from the GDS of the sign-off run below. CH is the large capacitor at the upper left, the delay capacitor is at the lower left, and the input pair is the middle group of the two upper rows.*
+*jp_pdh_core as drawn by layout/jp_pdh_core.tcl at commit 78ae44b, pictured by `make layout-png` from the GDS of the sign-off run below. CH is the large capacitor at the upper left, the delay capacitor is at the lower left, and the input pair is the middle group of the two upper rows.*
 
-A `signoff run signoff/jp_pdh_core.toml` on 2026-12-23, run on the layout of commit f6f211b outside CI, ended in SIGNOFF PASS:
+A `signoff run signoff/jp_pdh_core.toml` on 2026-12-23, run on the layout of commit 78ae44b outside CI, ended in SIGNOFF PASS:
 
 | Check or row | Result |
 |---|---|
 | drc: kit's KLayout deck and Magic's full rules | no violation |
-| lvs: layout against build/jp_pdh_core.spice | 121 devices and 11 ports match |
-| core_droop: extracted core and CH alone, held 10 us at ff, from 0.2, 0.5 and 0.75 V | 0.015 to 0.022 mV (at most 1 mV) |
-| area (jp_pdh_core.area_um2) | 29,565 um² (152.7 x 193.6 um) |
+| lvs: layout against build/jp_pdh_core.spice | 141 devices and 11 ports match |
+| core_droop: extracted core and CH alone, held 10 us at ff, from 0.2, 0.5 and 0.75 V | 0.007 to 0.018 mV (at most 1 mV) |
+| area (jp_pdh_core.area_um2) | 29,144 um² (147.1 x 198.1 um) |
 | faults: XCH's top plate drawn on INN | caught by lvs |
 
 In signoff/jinpeak.toml the core has its layout key, so every bench that holds it simulates its extracted netlist (capacitance only). These `signoff sim` runs of the same commit, without mismatch, compare it with the schematic:
 
 | Bench and corner | Figure | Extracted core | Schematic |
 |---|---|---|---|
-| droop, ff (0.2, 0.35, 0.75 V) | droop_mv | 0.015, 0.017, 0.022 | 0.016, 0.018, 0.024 |
-| core_droop, ff (0.2, 0.5, 0.75 V) | droop_mv | 0.015, 0.019, 0.022 | 0.016, 0.020, 0.024 |
-| pdh_error, ss at -20 C | threshold_mv | 8.76 | 8.66 |
-| pdh_error, ss at -20 C | error_mv at 2 and 18 fC | -3.98, +2.09 | -3.41, +3.33 |
-| pdh_error, ss at 85 C | threshold_mv | 9.01 | 9.14 |
-| function, tt | gain_mv_fc | 25.61 | 25.52 |
+| droop, ff (0.2, 0.35, 0.75 V) | droop_mv | 0.007, 0.011, 0.018 | 0.008, 0.012, 0.019 |
+| core_droop, ff (0.2, 0.5, 0.75 V) | droop_mv | 0.007, 0.014, 0.018 | 0.008, 0.015, 0.019 |
+| pdh_error, ss at -20 C | threshold_mv | 6.96 | 6.81 |
+| pdh_error, ss at -20 C | error_mv at 2 and 18 fC | -3.96, +2.27 | -3.48, +3.30 |
+| pdh_error, ss at 85 C | threshold_mv | 8.94 | 8.02 |
+| pdh_error, ss at 85 C | error_mv at 2 and 18 fC | -5.22, +1.16 | -4.87, +2.21 |
+| function, tt | gain_mv_fc | 25.60 | 25.52 |
 
-At ss and 85 C the arming threshold is above the 9 mV that pdh_error accepts on the schematic too, so that bench prints no error figure there. The comparator node X is the layout's most sensitive net: its 21 fF of wiring raise the threshold by about 0.4 mV.
+The layout raises the arming threshold most at ss and 85 C, by about 0.9 mV, which leaves it just under the 9 mV that pdh_error accepts. Most of the rise comes from the wiring load on the amplifier output O and on the comparator node X.
 
 The rows of the model, the controller's logic bench and its flow are not built yet. They, and every other part of the specification not built yet, are listed in `signoff/pending`. The crossed corners run so far are in doc/crossings.rst.
 
