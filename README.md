@@ -14,7 +14,7 @@ A positive input charge steps the amplifier output B down by Q/Cf. The CR differ
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jinpeak.toml` of CI on 2026-12-23, on the schematic netlists (before the peak detect and hold core was drawn), at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
+The table below is from the whole `signoff run signoff/jinpeak.toml` of the earlier CI run on 2026-12-23, on the schematic netlists, before the arming threshold was changed to a counted charge and before the core was drawn, at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The noise figures are estimates from .noise, because ngspice's devices are silent in a transient. No whole sign-off run of the present commit has finished outside CI: a whole run of the repaired core on the schematic (before the layout key and the controller benches were merged) met every row it ran, with held_peak_error from -5.27 to +4.31 mV, gain 21.8 to 29.4 mV/fC and pd_current 0.363 uA; the pdh_error bench on the extracted core with the controller printed errors from -5.16 to +3.73 mV and thresholds from 5.75 to 7.70 mV in the 24 samples at ss, -20 C that finished; the wake_recovery bench at tt printed -0.009 %. The new rows (threshold_noise, threshold_margin and their ff variants, refresh_loss, wake_recovery) are judged first by the CI run of this commit.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ In signoff/jinpeak.toml the core has its layout key, so every bench that holds i
 | pdh_error, ss at 85 C | error_mv at 2 and 18 fC | -5.22, +1.16 | -4.87, +2.21 |
 | function, tt | gain_mv_fc | 25.60 | 25.52 |
 
-The layout raises the arming threshold most at ss and 85 C, by about 0.9 mV, which leaves it just under the 9 mV that pdh_error accepts. Most of the rise comes from the wiring load on the amplifier output O and on the comparator node X.
+The layout raises the arming threshold most at ss and 85 C, by about 0.9 mV (8.94 mV extracted against 8.02 mV on the schematic, nominal runs). Most of the rise comes from the wiring load on the amplifier output O and on the comparator node X. The threshold rows of the threshold bench judge it against the noise and the 0.5 fC peak.
 
 The rows of the model, the controller's logic bench and its flow are not built yet. They, and every other part of the specification not built yet, are listed in `signoff/pending`. The crossed corners run so far are in doc/crossings.rst.
 
