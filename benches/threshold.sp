@@ -17,11 +17,11 @@ cout out 0 2p
 * Ramps of 4 mV/us below the baseline, through a Sallen-Key output impedance
 * The first TRACK opens at 5.5 us. One ramp starts after 10 us of idle track and returns to
 * the baseline during its hold. The other starts once PEAK is watched in the next TRACK,
-* which opens between 23.8 and 24.5 us.
+* which opens at about 24.7 us, so that it starts after the 1.2 us blanking.
 .subckt ramp_source out
 bshape shape 0 v = {vbl}
 + - (time > 15.5u && time < 20.5u ? min({slope}*(time-15.5u), 16m) : 0)
-+ - (time > 25.5u ? min({slope}*(time-25.5u), 16m) : 0)
++ - (time > 26.5u ? min({slope}*(time-26.5u), 16m) : 0)
 rout shape mid 20
 lout mid out 100u
 rdamp mid out 2k
@@ -50,7 +50,7 @@ xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 .control
 set num_threads=1
 save v(inp) v(peak) v(gate)
-tran 10n 29.7u 0 25n
+tran 10n 30.7u 0 25n
 
 * Threshold after idle track, then fresh, each from the input at the end of its reset
 let track_from = vector(2)
@@ -62,9 +62,9 @@ let track_to[0] = 15u
 let ramp_starts[0] = 15.5u
 let ramp_ends[0] = 19.5u
 let track_from[1] = 20.5u
-let track_to[1] = 25.4u
-let ramp_starts[1] = 25.5u
-let ramp_ends[1] = 29.7u
+let track_to[1] = 26.4u
+let ramp_starts[1] = 26.5u
+let ramp_ends[1] = 30.7u
 let thresholds = vector(2)
 let index = 0
 while index < 2
