@@ -2,6 +2,7 @@
 
 import itertools
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -67,13 +68,25 @@ def run_one(deck_text, values, stem, root, header, netlist, folder):
         return [line.rstrip() for line in handle if kept(line.rstrip(), stem)]
 
 
+def parse_jobs(arguments):
+    """Split off a leading --jobs N, the number of runs at a time."""
+    if arguments[:1] != ["--jobs"]:
+        return 1, arguments
+    if len(arguments) < 2 or not arguments[1].isdigit() or int(arguments[1]) < 1:
+        raise ValueError("--jobs takes a whole number of at least 1")
+    return int(arguments[1]), arguments[2:]
+
+
 def main(argv):
     if len(argv) < 2:
-        print("usage: python3 -m jinpeak.sweep DECK [NAME=V1,V2,...]...", file=sys.stderr)
+        print("usage: python3 -m jinpeak.sweep [--jobs N] DECK [NAME=V1,V2,...]...", file=sys.stderr)
         return 2
-    deck = argv[1]
     try:
-        sweeps = parse_sweeps(argv[2:])
+        jobs, arguments = parse_jobs(argv[1:])
+        if not arguments:
+            raise ValueError("no deck given")
+        deck = arguments[0]
+        sweeps = parse_sweeps(arguments[1:])
         root = os.getcwd()
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -86,20 +99,32 @@ def main(argv):
 
     stem = os.path.splitext(os.path.basename(deck))[0]
     names = [name for name, _ in sweeps]
-    runs = list(itertools.product(*[items for _, items in sweeps]))
-    for number, combination in enumerate(runs, 1):
-        values = dict(zip(names, combination))
+    runs = [dict(zip(names, combination))
+            for combination in itertools.product(*[items for _, items in sweeps])]
+
+    # Run each point in a folder of its own, a few at a time
+    def run_point(number, values):
         label = " ".join(f"{name}={value}" for name, value in values.items())
         folder = os.path.join(work, "_".join([stem] + [f"{name}{value}" for name, value in values.items()]))
         print(f"sweep: {stem} run {number} of {len(runs)} {label}".rstrip(), flush=True)
         try:
-            lines = run_one(deck_text, values, stem, root, header, netlist, folder)
+            return label, run_one(deck_text, values, stem, root, header, netlist, folder), None
         except (OSError, RuntimeError, ValueError) as error:
+            return label, [], error
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run_point, range(1, len(runs) + 1), runs))
+
+    # Print the figures in the order of the runs, and fail on any failed run
+    status = 0
+    for label, lines, error in results:
+        if error is not None:
             print(f"sweep: {stem} {label} failed: {error}")
-            return 1
+            status = 1
+            continue
         for line in lines:
             print(line, flush=True)
-    return 0
+    return status
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 import pytest
 
-from jinpeak.sweep import build_deck, kept, parse_sweeps
+from jinpeak.sweep import build_deck, kept, parse_jobs, parse_sweeps
 
 DECK = """Bench title
 .include $ROOT/spice/jp_channel.spice
@@ -59,3 +59,14 @@ def test_only_figures_points_and_messages_are_kept():
     assert not kept("xch.xbias.pdb                              1.8", "linearity")
     assert not kept("Note: Starting dynamic gmin stepping", "linearity")
     assert not kept("function: other bench", "linearity")
+
+
+def test_jobs_are_split_off():
+    assert parse_jobs(["--jobs", "4", "benches/blind.sp", "mode=0,1"]) == (4, ["benches/blind.sp", "mode=0,1"])
+    assert parse_jobs(["benches/blind.sp"]) == (1, ["benches/blind.sp"])
+
+
+@pytest.mark.parametrize("arguments", [["--jobs"], ["--jobs", "0", "deck.sp"], ["--jobs", "x", "deck.sp"]])
+def test_bad_jobs_fail(arguments):
+    with pytest.raises(ValueError):
+        parse_jobs(arguments)
