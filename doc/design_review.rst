@@ -129,7 +129,7 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - A threshold that follows temperature alone cannot fit D1's window at every corner. The window narrows most at ss, 85 C.
      - high
      - The counted charge follows the MIM capacitors, as the gain does. Measured at ss, 85 C the shaper output's noise is 1.13 mV rms (noise bench, schematic), so the window there is 5.6 to 8.8 mV rather than the 8.4 to 8.7 mV first estimated.
-     - threshold bench (the threshold on a slow ramp with the controller's ARM sequence, fresh and after 10 us of idle track, against the rms noise of the same deck's .noise and the 0.5 fC peak), rows threshold_noise and threshold_margin at ss (-20 and 85 C) and threshold_noise_ff and threshold_margin_ff at ff, 30 samples each; pdh_error prints each sample's threshold. In the last run of the bench (30 samples, schematic) the ratio was 5.86 at the least and the ff margin 2.09 mV at the least, while the margin at ss missed (listed in signoff/pending)A
+     - threshold bench (the threshold on a slow ramp with the controller's ARM sequence, fresh and after 10 us of idle track, against the rms noise of the same deck's .noise and the 0.5 fC peak), rows threshold_noise and threshold_margin at ss (-20 and 85 C) and threshold_noise_ff and threshold_margin_ff at ff, 30 samples each; pdh_error prints each sample's threshold. In the last run of the bench (30 samples, schematic) the ratio was 5.86 at the least and the ff margin 2.09 mV at the least, while the margin at ss missed (listed in signoff/pending)
    * - D2
      - Under the controller's own timing the held value was short at small charges, because the sink kept conducting after the peak, and the linearity and pdh_error benches held the gate open on a PWL for 1.5 us past the peak, which the controller never does.
      - medium

@@ -98,7 +98,7 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 | RST_N | input | asynchronous reset, active low; the channel leaves it powered down |
 | ENABLE | input | high to wake the channel and acquire, low to power it down |
 | HOLD_CYCLES[7:0] | input | hold time in clocks, clamped to 5 to 200 (10 us) |
-| WAKE_CYCLES[9:0] | input | wake-up time in clocks, never less than 400 (20 us) |
+| WAKE_CYCLES[9:0] | input | wake-up time in clocks, clamped to 210 to 800 (10.5 to 40 us) |
 | VALID | output | high while OUT holds a settled peak |
 
 ## Operation
