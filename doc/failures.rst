@@ -97,3 +97,18 @@ Blanking against the comparator's recovery
 ------------------------------------------
 
 With the controller blanking PEAK for 18 clocks, the pdh_error bench found PEAK still low at the end of the blanking in its mismatch samples at ss on the extracted core, so the controller would have taken the end of the arming as a fall. The comparator node X is pulled up by a small current, and the extracted core adds about 21 fF of wiring to it. The blanking is now 24 clocks (1.2 us).
+
+Held error against the charge
+-----------------------------
+
+Under the controller's timing the held value erred by -5.53, -5.23, -4.71, -3.82, -2.21, -0.67, +0.86 and +2.48 mV at 0.5, 1, 2, 4, 8, 12, 16 and 20 fC (linearity bench, schematic, tt), against an aim of +/-3 mV. The sink running on after the peak is not the main cause. At 0.5 fC it lowers CH by only about 0.4 mV between the shaper's minimum and the comparator's trip.
+
+Most of the error comes from stage A's low DC gain, about 100 because of the output conductance of MN4 and MA2. Its input offset therefore depends on the level of O by about -10 mV/V, with zero offset near O = N1 = 0.51 V. With CH forced in hold, OUT minus CH goes from +3.6 mV at 0.2 V to -2.7 mV at 0.8 V (scratch .op of the core, schematic, tt). Track ends with O at the sink gate's level, which is 0.27 V at 0.5 fC and 0.06 V at 20 fC when the sink stops. At those levels the loop balances with CH 2 to 3 mV below INP, and that offset is stored on CH. In hold O equals OUT, so the offset changes by about 10 mV for each volt between the held level and the sink gate's level. At 0.5 fC CH holds 2.8 mV below the shaper's minimum and OUT settles 2.6 mV below CH. At 20 fC CH holds 0.1 mV above it and OUT settles 2.2 mV above CH (scratch runs of the linearity deck, schematic, tt). A smaller part of the slope is the sink's lag at large charge. At the steepest part of a 20 fC pulse CH is 47 mV behind INP, and it is still 4 mV above INP at the shaper's minimum.
+
+Three changes were tried, each in the linearity bench on the schematic at tt:
+
+1. A sink ratio of one half in place of one third (MS1 1.5/2). The lag at 20 fC fell, and the errors became -6.01, -5.70, -5.30, -4.62, -3.38, -2.18, -0.96 and +0.36 mV. The spread narrowed from 8.0 to 6.4 mV, but the worst error grew, and an earlier trial of this ratio had cut the phase margin at 30 nA to 42 degrees.
+2. A self-cascoded load, with a 64/4 lvt device between each of MN1 and MN4 and its drain and with both gates on N1. The bench printed -0.22 to -1.75 mV up to 8 fC and +1.61 mV at 20 fC, but these were read from a ringing OUT. The cascode node adds a slow pole to the hold loop, so OUT still moves by 3.8 mV after VALID at 0.5 fC. Once settled, the errors are -4.2 mV at 0.5 fC and +0.9 mV at 20 fC, and stage A's DC gain rises only to about 130.
+3. A comparator pull-up twice as wide (MCL 2.52/2.6), so that PEAK rises and the sink stops about 100 ns sooner after the minimum. The errors were -5.59, -5.32, -4.84, -3.93, -2.29, -0.72, +0.81 and +2.44 mV, within 0.1 mV of the errors without it.
+
+None of these went in. The aim needs more gain in stage A, with O free to swing from 0.2 to 0.8 V in hold, or a track loop that ends with O at the held level. Both are larger changes to the core.
