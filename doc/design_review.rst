@@ -141,7 +141,7 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - Each leaf is drawn as a circuit, with wires, the signal from left to right and supplies at the top and bottom.
      - netgen, run once when each schematic was redrawn, on the old and the new netlist of jp_ota, jp_csa, jp_bias and jp_pdh_core (the core's kit cells at transistor level): each printed "Circuits match uniquely" with no property error, and the sorted device lines are identical
    * - D4
-     - The charge amplifier's feedback saturates at 100 to 200 pA, so the largest leakage and the largest rate of full-scale pulses are not stated.
+     - The charge amplifier's feedback saturates at 75 to 200 pA (75 to 100 pA at ss, 85 C and 175 to 200 pA at ss, -20 C, scratch operating points of the schematic without mismatch), so the largest leakage and the largest rate of full-scale pulses are not stated.
      - medium
      - The model gives the largest leakage and rate from the recovery current in a block simulation, and the datasheet states them.
      - not covered yet: the model and the datasheet are not built (listed in signoff/pending)

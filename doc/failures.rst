@@ -97,3 +97,21 @@ Blanking against the comparator's recovery
 ------------------------------------------
 
 With the controller blanking PEAK for 18 clocks, the pdh_error bench found PEAK still low at the end of the blanking in its mismatch samples at ss on the extracted core, so the controller would have taken the end of the arming as a fall. The comparator node X is pulled up by a small current, and the extracted core adds about 21 fF of wiring to it. The blanking is now 24 clocks (1.2 us).
+
+Feedback saturation under leakage in mismatch samples
+-----------------------------------------------------
+
+In 7 of 30 mismatch samples at ss, 85 C the feedback MOS saturated below the detector's 50 pA of leakage, so node A fell to its floor (0.12 to 0.27 V) and a 0.5 fC pulse gave 0.16 to 0.92 mV at the shaper output in place of about 10.8 mV (threshold bench's noise deck and operating_point bench, schematic, 30 samples at ss, 85 C). Two causes added up, both measured in scratch operating points of the channel with 25 pA over the same 30 samples:
+
+- The replica chain delivers 1.27 nA at ss, 85 C against 1.97 nA at tt, 2.10 nA at ff and 2.89 nA at ss, -20 C, so each replica carried 63 pA rather than 100 pA, and a sample without mismatch saturated between 50 and 75 pA at ss, 85 C.
+- The 0.5/0.5 feedback MOS spread 14 mV rms in Vt against the mean of its 20 replicas, and IN stood 5.3 mV rms off the replicas' source INS. At 85 C one sigma of the Vt spread alone moves the saturation current by about 30 %.
+
+The attempts, judged on the same operating points at ss, 85 C and on the noise bench at tt:
+
+1. Feedback MOS and replicas at 1/1 or 2/2, with the same chain. The Vt spread fell to 7.1 mV rms at 1/1, but 6 and 7 samples still failed, because the nominal saturation current did not rise (at 2/2 it fell).
+2. The chain's output mirror Mf5 at twice its diode, with 0.5/0.5 or 1/1 devices. No sample failed, but the ENC at tt rose to 298 and 299 e against the 300 e of enc_typical. The output noise rose by less than 1 %, and most of the rise came from the bench's signal per fC (24.7 against 25.4 mV/fC), which falls as the feedback resistance drops.
+3. Mf5 at 1.5 times its diode (3/2 against 2/2) and the feedback MOS and its replicas at 1/1. No sample failed at ss, 85 C, ss, -20 C or ff, 85 C. This went in. The same ratio with 2/2 devices gave no more margin and an ENC of 294.5 e.
+
+Each replica now carries 1.5 times the former current (about 95 pA at ss, 85 C), and a sample without mismatch saturates between 75 and 100 pA at ss, 85 C, 150 and 175 pA at tt, 175 and 200 pA at ff, 85 C and 175 and 200 pA at ss, -20 C. With 50 pA of leakage node A sits at 1.00 to 1.04 V at ss, 85 C, 0.89 to 0.90 V at ss, -20 C and 1.48 to 1.50 V at ff, 85 C in the scratch runs, and the lowest saturation current over the 30 samples lies between 50 and 75 pA at ss, 85 C and between 100 and 150 pA at the other two corners. The threshold bench at ss, 85 C (30 samples, schematic) now reads a 0.5 fC peak of 10.67 to 11.12 mV and a noise of 1.110 to 1.143 mV rms. At ss, -20 C it reads 9.99 to 10.82 mV and 0.940 to 0.984 mV, and at ff, 85 C 13.66 to 14.67 mV and 1.651 to 1.714 mV.
+
+The noise bench gives 293.9 e at tt, 285.1 e at ss and 366.7 e at ff (schematic). Note that its signal per fC comes from a transient whose operating point depends on the gmin path, so two netlists that differ only in the rounding of one nrd gave 288.4 and 293.9 e at tt (25.57 and 25.09 mV/fC for an output noise of 1.182 mV in both).

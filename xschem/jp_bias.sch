@@ -57,28 +57,28 @@ C {sky130_fd_pr/nfet_01v8.sym} 360 3500 0 0 {name=Mf1 L=17 W=0.42 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 1 {name=Mf2 L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 700 2700 0 0 {name=Mf3 L=15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 740 3300 0 1 {name=Mf4 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3300 0 0 {name=Mf5 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3300 0 0 {name=Mf5 L=2 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3680 2950 0 0 {name=Mfsw L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 2850 0 0 {name=Mrep1 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 2850 0 0 {name=Mrep2 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 2850 0 0 {name=Mrep3 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 2850 0 0 {name=Mrep4 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 2850 0 0 {name=Mrep5 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2850 0 0 {name=Mrep6 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2620 2850 0 0 {name=Mrep7 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2840 2850 0 0 {name=Mrep8 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3060 2850 0 0 {name=Mrep9 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3280 2850 0 0 {name=Mrep10 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 3150 0 0 {name=Mrep11 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 3150 0 0 {name=Mrep12 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 3150 0 0 {name=Mrep13 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 3150 0 0 {name=Mrep14 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 3150 0 0 {name=Mrep15 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 3150 0 0 {name=Mrep16 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2620 3150 0 0 {name=Mrep17 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2840 3150 0 0 {name=Mrep18 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3060 3150 0 0 {name=Mrep19 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3280 3150 0 0 {name=Mrep20 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2850 0 0 {name=Mrep1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 2850 0 0 {name=Mrep2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 2850 0 0 {name=Mrep3 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 2850 0 0 {name=Mrep4 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 2850 0 0 {name=Mrep5 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2850 0 0 {name=Mrep6 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 2850 0 0 {name=Mrep7 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 2850 0 0 {name=Mrep8 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 2850 0 0 {name=Mrep9 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3280 2850 0 0 {name=Mrep10 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3150 0 0 {name=Mrep11 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 3150 0 0 {name=Mrep12 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 3150 0 0 {name=Mrep13 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 3150 0 0 {name=Mrep14 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 3150 0 0 {name=Mrep15 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 3150 0 0 {name=Mrep16 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 3150 0 0 {name=Mrep17 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 3150 0 0 {name=Mrep18 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 3150 0 0 {name=Mrep19 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3280 3150 0 0 {name=Mrep20 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 60 2700 0 0 {name=Mvp1pd L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 860 3450 0 0 {name=Mvn1pd L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 3450 0 0 {name=Mvfbpd L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -666,7 +666,9 @@ length fails its parameter
 check} 730 2728 0 0 0.2 0.2 {}
 T {diode at 2 nA} 710 3328 0 1 0.2 0.2 {}
 T {sinks 20 x I0 from the
-replicas} 1030 3328 0 0 0.2 0.2 {}
+replicas, 1.5 times the chain
+so that I0 stays near 100 pA
+at ss, 85 C} 1030 3328 0 0 0.2 0.2 {}
 T {PD: opens the replica path, no
 current with V_FB low} 3710 2978 0 0 0.2 0.2 {}
 T {PD: VP1 to VDDA} 90 2728 0 0 0.2 0.2 {}
@@ -701,45 +703,45 @@ T {cascode, compliance 0.3 V} 3080 588 0 0 0.2 0.2 {}
 T {10 uA mirror output} 3380 828 0 0 0.2 0.2 {}
 T {cascode, compliance 0.3 V} 3380 588 0 0 0.2 0.2 {}
 T {replica 1 of 20 of the
-feedback MOS, 100 pA each} 1330 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 1330 2878 0 0 0.2 0.2 {}
 T {replica 2 of 20 of the
-feedback MOS, 100 pA each} 1550 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 1550 2878 0 0 0.2 0.2 {}
 T {replica 3 of 20 of the
-feedback MOS, 100 pA each} 1770 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 1770 2878 0 0 0.2 0.2 {}
 T {replica 4 of 20 of the
-feedback MOS, 100 pA each} 1990 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 1990 2878 0 0 0.2 0.2 {}
 T {replica 5 of 20 of the
-feedback MOS, 100 pA each} 2210 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 2210 2878 0 0 0.2 0.2 {}
 T {replica 6 of 20 of the
-feedback MOS, 100 pA each} 2430 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 2430 2878 0 0 0.2 0.2 {}
 T {replica 7 of 20 of the
-feedback MOS, 100 pA each} 2650 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 2650 2878 0 0 0.2 0.2 {}
 T {replica 8 of 20 of the
-feedback MOS, 100 pA each} 2870 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 2870 2878 0 0 0.2 0.2 {}
 T {replica 9 of 20 of the
-feedback MOS, 100 pA each} 3090 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 3090 2878 0 0 0.2 0.2 {}
 T {replica 10 of 20 of the
-feedback MOS, 100 pA each} 3310 2878 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 3310 2878 0 0 0.2 0.2 {}
 T {replica 11 of 20 of the
-feedback MOS, 100 pA each} 1330 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 1330 3178 0 0 0.2 0.2 {}
 T {replica 12 of 20 of the
-feedback MOS, 100 pA each} 1550 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 1550 3178 0 0 0.2 0.2 {}
 T {replica 13 of 20 of the
-feedback MOS, 100 pA each} 1770 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 1770 3178 0 0 0.2 0.2 {}
 T {replica 14 of 20 of the
-feedback MOS, 100 pA each} 1990 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 1990 3178 0 0 0.2 0.2 {}
 T {replica 15 of 20 of the
-feedback MOS, 100 pA each} 2210 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 2210 3178 0 0 0.2 0.2 {}
 T {replica 16 of 20 of the
-feedback MOS, 100 pA each} 2430 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 2430 3178 0 0 0.2 0.2 {}
 T {replica 17 of 20 of the
-feedback MOS, 100 pA each} 2650 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 2650 3178 0 0 0.2 0.2 {}
 T {replica 18 of 20 of the
-feedback MOS, 100 pA each} 2870 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 2870 3178 0 0 0.2 0.2 {}
 T {replica 19 of 20 of the
-feedback MOS, 100 pA each} 3090 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 3090 3178 0 0 0.2 0.2 {}
 T {replica 20 of 20 of the
-feedback MOS, 100 pA each} 3310 3178 0 0 0.2 0.2 {}
+feedback MOS, 100 to 220 pA} 3310 3178 0 0 0.2 0.2 {}
 T {PD inverter} 230 588 0 0 0.2 0.2 {}
 T {Self-biased loop, cascode bias and IREF mirror} 40 -90 0 0 0.4 0.4 {}
 T {Baseline reference and V_BL buffer} 40 1210 0 0 0.4 0.4 {}

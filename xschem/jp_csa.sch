@@ -37,7 +37,7 @@ C {sky130_fd_pr/res_high_po.sym} 2670 -620 0 0 {name=Rrd W=0.35 L=150 model=res_
 C {sky130_fd_pr/nfet_01v8.sym} 2650 -360 0 0 {name=Mrdsw L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3150 -330 0 0 {name=Mls L=16 W=53 nf=1 mult=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 nrd=0.0054717 nrs=0.0054717 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3350 -190 0 0 {name=Rls W=0.35 L=95 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -560 2 1 {name=Mfb L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -560 2 1 {name=Mfb L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 -560 2 1 {name=Mr L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -760 0 0 {name=Mgr L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -580 0 0 {name=Mgn L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -340,8 +340,9 @@ load high} 3270 -360 0 0 0.2 0.2 {}
 T {96 kOhm: S sits 0.05 V above A
 at ss, 0.10 V at ff and 1.62
 V, 0.15 V at ff and 1.98 V} 3250 -235 0 1 0.2 0.2 {}
-T {feedback MOS, I0 100 pA from
-V_FB, near zero VDS} 2430 -532 0 0 0.2 0.2 {}
+T {feedback MOS, I0 from V_FB,
+near zero VDS. 1/1 rather than
+0.5/0.5 halves its Vt mismatch} 2430 -532 0 0 0.2 0.2 {}
 T {restore switch, minimum size
 to keep injection small} 2080 -532 0 0 0.2 0.2 {}
 T {50 nA charges Cgr: soft
