@@ -162,4 +162,4 @@ The operating_point bench was run with 30 fixed-seed mismatch samples at ss and 
      - -62 to +67 mV (31 mV rms)
      - 968 to 1012 mV
 
-The baseline moves by up to 69 mV from V_BL with the two OTAs' offsets. The peak detector's reset joins CH to the actual baseline, so the offset itself does not reach the held value, but it takes the same amount off the range at the low end. At ss, some samples put node A up to 49 mV below the 0.83 V that leaves room for a 20 fC swing above the sink cascode's floor. Both are listed in signoff/pending.
+The baseline moves by up to 69 mV from V_BL with the two OTAs' offsets. The peak detector's reset joins CH to the actual baseline, so the offset itself does not reach the held value, but it takes the same amount off the range at the low end. At ss, some samples put node A up to 49 mV below the 0.83 V that leaves room for a 20 fC swing above the sink cascode's floor. That came from the feedback MOS saturating under the detector's leakage, which was repaired later (Design failures, "Feedback saturation under leakage in mismatch samples"). After the repair the same bench with 30 samples gave node A 0.890 to 0.901 V at ss, -20 C (60 to 71 mV above 0.83 V) and 1.001 to 1.040 V at ss, 85 C (171 mV or more), on the schematic. The baseline's offset is unchanged and stays listed in signoff/pending.
