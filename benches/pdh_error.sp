@@ -15,8 +15,9 @@ vpd pd 0 0
 cout out 0 2p
 
 * Drive INP with a threshold ramp, then CR-RC4 pulses of 2 fC and 18 fC below the baseline.
-* TRACK opens at 5.5 us, after the first reset. The ramp starts once PEAK is watched and stops
-* at 20 mV, which closes the gate and returns it to the baseline during the hold.
+* TRACK opens at 5.5 us, after the first reset. The ramp starts after the arming, PEAK falls on it
+* after the 1.4 us blanking, and it stops at 20 mV, which closes the gate and returns it to the
+* baseline during the hold.
 .subckt pulse_source out
 .param tau=250n
 bshape shape 0 v = {vbl}
@@ -61,7 +62,7 @@ if t_track < 0
   echo "pdh_error: no TRACK after the first reset"
   quit 1
 end
-let t_blank = t_track + 1200n
+let t_blank = t_track + 1400n
 meas tran peak_blank find v(peak) at=$&t_blank
 if peak_blank < 0.9
   echo "pdh_error: PEAK low at the end of the blanking"

@@ -17,7 +17,7 @@ cout out 0 2p
 * Ramps of 4 mV/us below the baseline, through a Sallen-Key output impedance
 * The first TRACK opens at 5.5 us. One ramp starts after 10 us of idle track and returns to
 * the baseline during its hold. The other starts once PEAK is watched in the next TRACK,
-* which opens at about 24.7 us, so that it starts after the 1.2 us blanking.
+* which opens at about 24.7 us, so that it starts after the 1.4 us blanking.
 .subckt ramp_source out
 bshape shape 0 v = {vbl}
 + - (time > 15.5u && time < 20.5u ? min({slope}*(time-15.5u), 16m) : 0)
@@ -79,7 +79,7 @@ while index < 2
     quit 1
   end
   let t_base = t_track - 20n
-  let t_blank = t_track + 1200n
+  let t_blank = t_track + 1400n
   if t_blank >= t_ramp
     echo "threshold: PEAK still blanked when the ramp at $&t_ramp s starts"
     quit 1

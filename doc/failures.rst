@@ -96,4 +96,26 @@ On the way, three more faults turned up. Switching the arming mirror's gate shar
 Blanking against the comparator's recovery
 ------------------------------------------
 
-With the controller blanking PEAK for 18 clocks, the pdh_error bench found PEAK still low at the end of the blanking in its mismatch samples at ss on the extracted core, so the controller would have taken the end of the arming as a fall. The comparator node X is pulled up by a small current, and the extracted core adds about 21 fF of wiring to it. The blanking is now 24 clocks (1.2 us).
+With the controller blanking PEAK for 18 clocks, the pdh_error bench found PEAK still low at the end of the blanking in its mismatch samples at ss on the extracted core, so the controller would have taken the end of the arming as a fall. The comparator node X is pulled up by a small current, and the extracted core adds about 21 fF of wiring to it. The blanking was then 24 clocks (1.2 us), and it is now 28 clocks (1.4 us) because the null was lengthened (see Arming threshold at the slow corner).
+
+Arming threshold at the slow corner
+-----------------------------------
+
+The threshold bench on the extracted core (the other blocks as schematics, 30 mismatch samples) gave thresholds of 5.76 to 7.73 mV at ss, -20 C and 8.00 to 9.85 mV at ss, 85 C, where the 0.5 fC peak is only 10.8 to 11.2 mV, so the margin at 85 C came out from 1.14 to 2.89 mV on the samples whose charge amplifier does not saturate. The fresh and idle thresholds differed by 0.02 mV at -20 C and by 0.13 to 0.16 mV at 85 C, so idle creep was not the cause. Probes of CH in single samples showed that the null had not settled when ARM came 0.5 us into TRACK. The track-entry clear leaves the amplifier output at VSSA, and it takes about 0.35 us to reach the sink's turn-on, while the push lifts CH 4 to 6 mV above its null. The sink then overshoots to 120 to 230 nA, and the loop rings with a period of about 0.6 us. ARM caught CH between 1 mV below and 3 mV above its null, and that error went one for one into the threshold. With ARM moved to 1.5 us in a scratch controller, the same three samples settled to within 0.05 mV and gave 8.06 and 8.11 mV at -20 C and 9.31 mV at 85 C (in place of 7.72, 5.76 and 9.71 mV). The level is the arming charge on CH together with stage A's gates (about 4 pF), plus 0.7 to 1.3 mV between the null, where the sink carries the push current, and the comparator's trip at about 2 nA. That second part grows with temperature as stage A's transconductance falls. Three changes were tried, each first in scratch runs of three samples at ss:
+
+1. Twice the push current (MPP 5.6/5), with the null unchanged. The loop overshot further and still rang at ARM, and the thresholds were 7.94, 6.47 and 9.62 mV. Not taken.
+2. A null of 16 clocks with a blanking of 26 clocks, and a comparator load three times as strong (MCL 3.78/2.6), so that PEAK recovers in 0.09 us instead of 0.27 us after ARM. PEAK then rose in the middle of the 4 mV/us ramp, because the sink current on a slow input fell below the stronger trip, and the gate would have closed before the peak. Not taken.
+3. A null of 14 clocks (ARM 0.7 us into TRACK) and a blanking of 28 clocks (1.4 us), which keeps the twelve clocks from the end of ARM to the end of the blanking. The arming mirror's output MNA was first cut to 0.8 of its diode (3.2/8), which gave 6.70 to 8.06 mV at ss, 85 C (sigma 0.30 mV, against 0.55 mV before) and a margin of 3.18 to 4.12 mV there. At ff, 85 C the threshold was then 7.63 to 8.77 mV against a noise of 1.63 to 1.70 mV, a ratio of only 4.60 to 5.09, because the noise grows by 46 % from ss to ff while the threshold grows by 11 %. MNA is now 0.9 of its diode (3.6/8), and this went in. The threshold bench then gives the following (extracted core, 30 mismatch samples; at ss, 85 C the margin and ratio leave out the 7 samples whose charge amplifier saturates under leakage).
+
+============  ================  ==============  ==============
+Corner        Threshold (mV)    Ratio           Margin (mV)
+============  ================  ==============  ==============
+ss, -20 C     6.83 to 8.11      7.06 to 8.47    2.53 to 4.16
+ss, 85 C      7.79 to 8.98      7.00 to 7.89    2.01 to 2.93
+ff, 85 C      8.73 to 9.87      5.25 to 5.76    4.29 to 5.63
+============  ================  ==============  ==============
+
+The sigma of the threshold is 0.29 to 0.34 mV at ss. The rows now hold with little to spare at two ends: the margin at ss, 85 C and the ratio at ff, 85 C. Any further shift of the threshold at one corner against the other needs a threshold that follows the noise and the gain more closely than a charge on CH does.
+
+The longer blanking adds 0.2 us to the window in which a pulse after a refresh or a reset is lost, so the blind bench's sweep now runs to 700 ns after the event.
+

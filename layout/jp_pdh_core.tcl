@@ -45,7 +45,7 @@ set devices {
     XIC1P  pfet_01v8      1     0.5   1  XB     X      VDDA   VDDA
     XMPA   pfet_01v8_lvt  4.6   5     1  ARMN   IB     VDDA   VDDA
     XMNAD  nfet_01v8      4     8     1  ARMN   ARMN   VSSA   VSSA
-    XMNA   nfet_01v8      4     8     1  ANODE  ARMN   VSSA   VSSA
+    XMNA   nfet_01v8      3.6   8     1  ANODE  ARMN   VSSA   VSSA
     XMNAS  nfet_01v8      0.42  0.5   1  CH     ARM    ANODE  VSSA
     XMPP   pfet_01v8_lvt  2.8   5     1  PNODE  IB     VDDA   VDDA
     XMPPS  pfet_01v8_hvt  0.42  1     1  CH     PUSHB  PNODE  VDDA

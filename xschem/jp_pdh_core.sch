@@ -79,7 +79,7 @@ C {sky130_stdcells/nand2_1.sym} 1200 1870 0 0 {name=XUSTEERB VGND=VSSA VNB=VSSA 
 C {sky130_stdcells/inv_1.sym} 4560 1550 0 0 {name=XUPEAK VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6340 120 0 0 {name=MPA L=5 W=4.6 nf=1 mult=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0.063 nrs=0.063 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6340 720 0 0 {name=MNAD L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 6160 720 0 1 {name=MNA L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6160 720 0 1 {name=MNA L=8 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6120 560 0 0 {name=MNAS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3880 970 0 0 {name=MSGP L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_stdcells/o21a_1.sym} 1240 2900 0 0 {name=XUSINK VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
@@ -411,10 +411,9 @@ N 6300 660 6360 660 {}
 C {devices/lab_wire.sym} 6360 400 0 0 {name=l75 lab=ARMN}
 T {small switch, little
 injection onto CH} 6150 588 0 0 0.2 0.2 {}
-T {arming current, a fixed
-charge in the ARM pulse} 6130 748 0 1 0.2 0.2 {}
-T {diode, matched
-to MNA} 6370 748 0 0 0.2 0.2 {}
+T {0.9 of the diode, sets
+the arming threshold} 6130 748 0 1 0.2 0.2 {}
+T {diode, same L as MNA} 6370 748 0 0 0.2 0.2 {}
 T {about 120 nA from
 IB, long for
 matching} 6370 148 0 0 0.2 0.2 {}

@@ -105,14 +105,14 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 
 After RST_N the controller sits in OFF with PD asserted and its own clock stopped by the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1). A rising ENABLE reopens the clock, releases PD and raises RESTORE for 10 us, which brings the amplifier input back to its operating point. After the wake-up time the controller resets the hold capacitor to the shaper output for 4 us, because the discharged capacitor pulls the shaper output when it is joined to it, and then opens the gate (TRACK).
 
-In TRACK the peak detector first nulls CH: a push current of about 70 nA flows into CH and the track loop holds CH where the sink takes just that current, which stores stage A's offset on CH. Ten clocks into TRACK the controller raises ARM for two clocks, which stops the push and takes a counted charge off CH through an IB mirror. That charge is the arming threshold, and because it is a charge on a MIM capacitor it follows the gain across the corners. The controller ignores PEAK for 24 clocks (1.2 us) from the start of TRACK, which covers the null, the arming, the comparator's recovery and the PEAK synchroniser. After that a low PEAK means that the sink conducts, and the following rise marks the peak. The gate closes within three clocks of that rise, HOLD is asserted for HOLD_CYCLES, and VALID rises three clocks after HOLD, when OUT has settled to within 1 mV. A reset follows, which ends no earlier than 4 us after the peak so that the hold capacitor samples a settled baseline. A track that lasts 100 us without a pulse is refreshed by a three-clock reset. ENABLE low returns the channel to OFF from any state.
+In TRACK the peak detector first nulls CH: a push current of about 70 nA flows into CH and the track loop holds CH where the sink takes just that current, which stores stage A's offset on CH. Fourteen clocks into TRACK the controller raises ARM for two clocks, which stops the push and takes a counted charge off CH through an IB mirror. That charge is the arming threshold, and because it is a charge on a MIM capacitor it follows the gain across the corners. The controller ignores PEAK for 28 clocks (1.4 us) from the start of TRACK, which covers the null, the arming, the comparator's recovery and the PEAK synchroniser. After that a low PEAK means that the sink conducts, and the following rise marks the peak. The gate closes within three clocks of that rise, HOLD is asserted for HOLD_CYCLES, and VALID rises three clocks after HOLD, when OUT has settled to within 1 mV. A reset follows, which ends no earlier than 4 us after the peak so that the hold capacitor samples a settled baseline. A track that lasts 100 us without a pulse is refreshed by a three-clock reset. ENABLE low returns the channel to OFF from any state.
 
 | Controller parameter | Value | Reason |
 |---|---|---|
 | RESTORE_CYCLES | 200 (10 us) | time for the amplifier input to return from its power-down level |
 | WAKE_MIN, WAKE_MAX | 210, 800 clocks | WAKE_CYCLES is clamped to this range; the least is set from the wakeup bench's worst figure, the most keeps the first reset's OUT within the wakeup row's 50 us |
-| NULL_CYCLES, ARM_CYCLES | 10, 2 | the track loop settles on the push current in 0.5 us at ss; two clocks of the arming current give about 8 mV at tt |
-| BLANK_CYCLES | 24 | the null, the arming, the comparator's recovery (slower on the extracted core, whose comparator node carries 21 fF of wiring) and the two-flop PEAK synchroniser |
+| NULL_CYCLES, ARM_CYCLES | 14, 2 | the track loop has settled to within about 0.6 mV of the push current's null at ss after 0.7 us, while at 0.5 us it still rang by up to 3 mV; two clocks of the arming current give 6.8 to 8.1 mV at ss, -20 C, 7.8 to 9.0 mV at ss, 85 C and 8.7 to 9.9 mV at ff (threshold bench, extracted core, 30 samples) |
+| BLANK_CYCLES | 28 | the null, the arming, the comparator's recovery (slower on the extracted core, whose comparator node carries 21 fF of wiring) and the two-flop PEAK synchroniser |
 | VALID_DELAY | 3 (150 ns) | OUT settles to 1 mV within 86 to 129 ns of HOLD (scratch runs of the peak detector at tt, ss and ff); the function bench fails when OUT still moves by 1 mV after VALID rises |
 | REFRESH_CYCLES, RESET_CYCLES | 2000, 3 | refresh after 100 us of idle track with a 150 ns reset, so the blind share stays small; the idle creep of CH is about 0.2 mV in 10 us at ff (scratch run) |
 | SETTLE_CYCLES | 80 (4 us) | least time from a peak to the end of the following reset |
