@@ -150,7 +150,9 @@ ss, 85 C      7.79 to 8.98      7.00 to 7.89    2.01 to 2.93
 ff, 85 C      8.73 to 9.87      5.25 to 5.76    4.29 to 5.63
 ============  ================  ==============  ==============
 
-The sigma of the threshold is 0.29 to 0.34 mV at ss. At tt the threshold is 7.74 to 8.05 mV at 27 C and 8.39 to 8.82 mV at 85 C, against a 0.5 fC peak of 12.2 to 12.9 mV (threshold bench, extracted core, 3 mismatch samples). The rows now hold with little to spare at two ends: the margin at ss, 85 C and the ratio at ff, 85 C. Any further shift of the threshold at one corner against the other needs a threshold that follows the noise and the gain more closely than a charge on CH does.
+The sigma of the threshold is 0.29 to 0.34 mV at ss. At tt the threshold is 7.74 to 8.05 mV at 27 C and 8.39 to 8.82 mV at 85 C, against a 0.5 fC peak of 12.2 to 12.9 mV (threshold bench, extracted core, 3 mismatch samples). The rows hold with little to spare at two ends: the margin at ss, 85 C and the ratio at ff, 85 C. Any further shift of the threshold at one corner against the other needs a threshold that follows the noise and the gain more closely than a charge on CH does.
+
+The ss, 85 C row above counts only the 23 samples in which the charge amplifier did not saturate under leakage. With the feedback repaired ("Feedback saturation under leakage in mismatch samples"), the same bench at ss, 85 C reads a 0.5 fC peak of 10.66 to 11.12 mV in all 30 samples, and the margin is 1.88 to 3.16 mV, so one sample misses the 2 mV asked (threshold bench, extracted core, 30 samples). That row stays open.
 
 The longer blanking adds 0.2 us to the window in which a pulse after a refresh or a reset is lost, so the blind bench's sweep now runs to 700 ns after the event.
 
