@@ -38,7 +38,7 @@ xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo l
 .control
 set num_threads=1
 save out peak gate reset valid v(xch.shaped)
-tran 10n 9.2u 0 25n
+tran 10n 9.6u 0 25n
 
 * Baseline in the reset before the charge
 let t_base = -1
@@ -54,9 +54,9 @@ meas tran base find v(out) at=$&t_base_read
 let peak_low = 9
 let t_gate = -1
 let t_valid = -1
-meas tran peak_low min v(peak) from=7u to=9.2u
-meas tran t_gate when v(gate)=0.9 fall=1 from=7u to=9.2u
-meas tran t_valid when v(valid)=0.9 rise=1 from=7u to=9.2u
+meas tran peak_low min v(peak) from=7u to=9.6u
+meas tran t_gate when v(gate)=0.9 fall=1 from=7u to=9.6u
+meas tran t_valid when v(valid)=0.9 rise=1 from=7u to=9.6u
 if peak_low > 0.9
   echo "linearity: PEAK did not fall at $&charge fC"
   quit 1
