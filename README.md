@@ -14,25 +14,34 @@ A positive input charge steps the amplifier output B down by Q/Cf. The CR differ
 
 ## Results
 
-The table below is from the whole `signoff run signoff/jinpeak.toml` of the earlier CI run on 2026-12-23, on the schematic netlists, before the arming threshold was changed to a counted charge and before the core was drawn, at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The noise figures are estimates from .noise, because ngspice's devices are silent in a transient. No whole sign-off run of the present commit has finished outside CI: a whole run of the repaired core on the schematic (before the layout key and the controller benches were merged) met every row it ran, with held_peak_error from -5.27 to +4.31 mV, gain 21.8 to 29.4 mV/fC and pd_current 0.363 uA; the pdh_error bench on the extracted core with the controller printed errors from -5.16 to +3.73 mV and thresholds from 5.75 to 7.70 mV in the 24 samples at ss, -20 C that finished; the wake_recovery bench at tt printed -0.009 %. The new rows (threshold_noise, threshold_margin and their ff variants, refresh_loss, wake_recovery) are judged first by the CI run of this commit.
+The table below is from `.ci/run` on a clean clone of commit 2ad807d on 2026-12-23 (`make check`, whose `signoff run signoff/jinpeak.toml` ended in SIGNOFF OPEN with every miss listed in `signoff/pending`, and `signoff run signoff/jp_pdh_core.toml` in SIGNOFF PASS; 24.7 minutes on 8 cores). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Rows marked "extracted core" simulate jp_pdh_core from its extracted layout (capacitance only) with the other blocks and the controller's pin buffers as schematics. The others hold no part of the core. The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| enc: ENC with the 5 pF detector, 1 us peaking (estimate from .noise) | at most 450 e | 290 | 278 | 363 | met |
-| enc_typical (stretch) | at most 300 e at tt | 290 | | | met |
-| inl: INL of the held peak, 0.5 to 20 fC | within +/-1 % of full scale | -0.10 | -0.23 | -0.23 | met |
-| held_peak_error: held minus shaper peak, 2 and 18 fC, 30 mismatch samples at -20 and 85 C | within +/-10 mV | | -5.1 to +5.1 | | met |
-| droop over 10 us of hold (0.2, 0.35 and 0.75 V) | at most 1 mV | | | 0.008 | met |
-| wakeup: power-down release to a baseline within 2 mV | at most 50 us | 17.45 | 9.95 | 7.45 | met |
-| wakeup_fast (stretch) | at most 20 us | 17.45 | 9.95 | 7.45 | met |
-| pd_current: VDDA and VDDD in power-down, reference off | at most 2 uA at ff | | | 0.36 | met |
-| active_power: VDDA and VDDD, armed | at most 1.6 mW at tt | 0.82 | | | met |
-| gain_typical: held peak per charge at 10 fC, with the controller | 23.75 to 26.25 mV/fC at tt | 24.94 | | | met |
-| gain: the same at every corner | 20 to 30 mV/fC | 24.94 | 21.36 | 28.76 | met |
-| csa_pm: charge amplifier phase margin | at least 45 deg | 96.7 | 98.9 | 98.5 | met |
-| shaper_pm: worst Sallen-Key loop | at least 45 deg | 82.1 | 87.1 | 77.0 | met |
-| pdh_pm: worst of track (30 nA to 3 uA, 0.2 to 0.8 V) and hold | at least 45 deg | 59.2 | 58.2 | 57.0 | met |
-| startup: bias settling from a supply ramp and from PD release | at most 10 us | 0.08 | 3.14 | 0.06 | met |
+| Row | Limit | tt | ss | ff | Netlist | Status |
+|---|---|---|---|---|---|---|
+| enc: ENC with the 5 pF detector, 1 us peaking (estimate) | at most 450 e | 294 | 285 | 367 | extracted core | met |
+| enc_typical (stretch) | at most 300 e at tt | 294 | | | extracted core | met |
+| inl: INL of the held peak, 0.5 to 20 fC | within +/-1 % of full scale | -0.09 | -0.15 | -0.22 | extracted core | met |
+| held_peak_error: held minus shaper peak, 2 and 18 fC, 30 mismatch samples at -20 and 85 C | within +/-10 mV | | -5.72 to +3.62 | | extracted core | met |
+| droop over 10 us of hold (0.2, 0.35 and 0.75 V) | at most 1 mV | | | 0.007 to 0.018 | extracted core | met |
+| wakeup: power-down release to a baseline within 2 mV, with the controller | at most 50 us | 13.94 | 10.73 | 13.64 | extracted core | met |
+| wakeup_fast (stretch) | at most 20 us | 13.94 | 10.73 | 13.64 | extracted core | met |
+| pd_current: VDDA and VDDD in power-down, reference off | at most 2 uA at ff | | | 0.36 | extracted core | met, without the controller's own cells (listed in `signoff/pending`) |
+| active_power: VDDA and VDDD, armed | at most 1.6 mW at tt | 0.82 | | | extracted core | met |
+| gain_typical: held peak per charge at 10 fC, with the controller | 23.75 to 26.25 mV/fC at tt | 25.44 | | | extracted core | met |
+| gain: the same at every corner | 20 to 30 mV/fC | 25.44 | 21.74 | 29.30 | extracted core | met |
+| csa_pm: charge amplifier phase margin | at least 45 deg | 96.7 | 98.8 | 98.2 | schematic | met |
+| shaper_pm: worst Sallen-Key loop | at least 45 deg | 82.1 | 87.2 | 77.0 | schematic | met |
+| pdh_pm: worst of track (30 nA to 3 uA, 0.2 to 0.8 V) and hold | at least 45 deg | 52.4 | 49.2 | 47.1 | extracted core | met |
+| startup: bias settling from a supply ramp and from PD release | at most 10 us | 0.08 | 0.11 | 0.06 | schematic | met |
+| threshold_noise: arming threshold over the shaper's rms noise, 30 samples at -20 and 85 C | at least 5 | | 6.91 | | extracted core | met |
+| threshold_noise_ff: the same at ff, 30 samples | at least 5 | | | 5.21 | extracted core | met |
+| threshold_margin: 0.5 fC peak less the arming threshold, 30 samples at -20 and 85 C | at least 2 mV | | 1.88 to 3.99 | | extracted core | missed in one sample at 85 C (listed in `signoff/pending`) |
+| threshold_margin_ff: the same at ff, 30 samples | at least 2 mV | | | 4.17 to 5.41 | extracted core | met |
+| refresh_loss: 2 fC pulses lost to the refresh of an idle track | at most 1 % | 0.7 | | | extracted core | met |
+| wake_recovery: held 20 fC amplitude 200 us after a long power-down | within +/-2 % | -0.007 | -0.035 | -0.018 | extracted core | met |
+| core_area (stretch, reported) | no limit | 29,144 um² | | | layout | measured |
+
+The planted fault of the channel (the second Sallen-Key stage's divider on its input) was caught by gain_typical, and the core's layout fault by LVS. The model, the controller's logic bench and its flow are not built yet, so model_gain, line_width, logic and the three flow rows were not measured.
 
 ### Peak detect and hold core layout
 
@@ -44,7 +53,7 @@ Each terminal is wired straight up or down in metal 1 to a metal 2 track in the 
 
 *jp_pdh_core as drawn by layout/jp_pdh_core.tcl at commit 78ae44b, pictured by `make layout-png` from the GDS of the sign-off run below. CH is the large capacitor at the upper left, the delay capacitor is at the lower left, and the input pair is the middle group of the two upper rows.*
 
-A `signoff run signoff/jp_pdh_core.toml` on 2026-12-23, run on the layout of commit 78ae44b outside CI, ended in SIGNOFF PASS:
+A `signoff run signoff/jp_pdh_core.toml` on 2026-12-23, run on the layout of commit 78ae44b outside CI, ended in SIGNOFF PASS. The CI run of commit 2ad807d, whose arming mirror output is narrower (MNA 3.6/8), passed the same checks with core_droop at 0.0071, 0.0134 and 0.0176 mV and the same area. The table is the earlier run:
 
 | Check or row | Result |
 |---|---|
@@ -54,7 +63,7 @@ A `signoff run signoff/jp_pdh_core.toml` on 2026-12-23, run on the layout of com
 | area (jp_pdh_core.area_um2) | 29,144 um² (147.1 x 198.1 um) |
 | faults: XCH's top plate drawn on INN | caught by lvs |
 
-In signoff/jinpeak.toml the core has its layout key, so every bench that holds it simulates its extracted netlist (capacitance only). These `signoff sim` runs of the same commit, without mismatch, compare it with the schematic:
+In signoff/jinpeak.toml the core has its layout key, so every bench that holds it simulates its extracted netlist (capacitance only). These `signoff sim` runs of commit 78ae44b, without mismatch and before the arming was moved later in TRACK, compared it with the schematic:
 
 | Bench and corner | Figure | Extracted core | Schematic |
 |---|---|---|---|
