@@ -124,17 +124,17 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - The arming threshold fired on noise at ff. It was a current times a poly resistor, so it rose with the resistor corner while the gain fell with the capacitor corner, and at ff two or three of 60 samples put it under 3 mV, within two sigma of the shaper output's noise.
      - high
      - The threshold is a counted charge taken off CH. From track entry the track loop nulls CH at a small push current, which puts stage A's offset into CH, then the controller's ARM pulse (two clocks) stops the push and an IB mirror takes the charge. The offset resistor is gone.
-     - threshold bench (the threshold on a slow ramp with the controller's ARM sequence, fresh and after 10 us of idle track, against the rms noise of the same deck's .noise and the 0.5 fC peak), rows threshold_noise and threshold_margin at ss (-20 and 85 C) and threshold_noise_ff and threshold_margin_ff at ff, 30 samples each; pdh_error prints each sample's threshold. In the last run of the bench (30 samples, schematic) the ratio was 5.86 at the least and the ff margin 2.09 mV at the least, while the margin at ss missed (listed in signoff/pending)
+     - threshold bench (the threshold on a slow ramp with the controller's ARM sequence, fresh and after 10 us of idle track, against the rms noise of the same deck's .noise and the 0.5 fC peak), rows threshold_noise and threshold_margin at ss (-20 and 85 C) and threshold_noise_ff and threshold_margin_ff at ff, 30 samples each; pdh_error prints each sample's threshold. In the CI run of commit 2ad807d (extracted core, 30 samples) the ratio was 6.91 at ss and 5.21 at ff at the least, and the margin 4.17 mV at ff and 1.88 mV at ss, 85 C, where one sample misses (listed in signoff/pending, with the attempts in Design failures, "Arming threshold at the slow corner")
    * - D1a
      - A threshold that follows temperature alone cannot fit D1's window at every corner. The window narrows most at ss, 85 C.
      - high
      - The counted charge follows the MIM capacitors, as the gain does. Measured at ss, 85 C the shaper output's noise is 1.13 mV rms (noise bench, schematic), so the window there is 5.6 to 8.8 mV rather than the 8.4 to 8.7 mV first estimated.
-     - threshold bench (the threshold on a slow ramp with the controller's ARM sequence, fresh and after 10 us of idle track, against the rms noise of the same deck's .noise and the 0.5 fC peak), rows threshold_noise and threshold_margin at ss (-20 and 85 C) and threshold_noise_ff and threshold_margin_ff at ff, 30 samples each; pdh_error prints each sample's threshold. In the last run of the bench (30 samples, schematic) the ratio was 5.86 at the least and the ff margin 2.09 mV at the least, while the margin at ss missed (listed in signoff/pending)
+     - threshold bench (the threshold on a slow ramp with the controller's ARM sequence, fresh and after 10 us of idle track, against the rms noise of the same deck's .noise and the 0.5 fC peak), rows threshold_noise and threshold_margin at ss (-20 and 85 C) and threshold_noise_ff and threshold_margin_ff at ff, 30 samples each; pdh_error prints each sample's threshold. In the CI run of commit 2ad807d (extracted core, 30 samples) the ratio was 6.91 at ss and 5.21 at ff at the least, and the margin 4.17 mV at ff and 1.88 mV at ss, 85 C, where one sample misses (listed in signoff/pending, with the attempts in Design failures, "Arming threshold at the slow corner")
    * - D2
      - Under the controller's own timing the held value was short at small charges, because the sink kept conducting after the peak, and the linearity and pdh_error benches held the gate open on a PWL for 1.5 us past the peak, which the controller never does.
      - medium
      - The linearity and pdh_error benches run with the controller's sequence, and linearity prints the held minus the shaper peak at each charge.
-     - linearity and pdh_error with the controller (jp_ctrl_io under d_cosim); linearity prints the held minus the shaper peak at each charge. The sink has not been changed to stop at the peak, and the aim of +/-3 mV at every charge and corner is not reached (listed in signoff/pending); the specification's +/-10 mV remains the gate
+     - linearity and pdh_error with the controller (jp_ctrl_io under d_cosim); linearity prints the held minus the shaper peak at each charge. The sink's lag is a small part of the error, which comes mostly from stage A's DC gain of about 100; three attempts are recorded in Design failures, "Held error against the charge", none kept, and the aim of +/-3 mV is not reached (listed in signoff/pending); the specification's +/-10 mV remains the gate
    * - D3
      - The leaf schematics were grids of devices joined only by net labels.
      - high
