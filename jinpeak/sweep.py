@@ -2,10 +2,10 @@
 
 import itertools
 import os
-from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from jinpeak.runlog import check_operating_points
 
