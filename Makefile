@@ -9,7 +9,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 -s jp_ctrl
 CELL_MODELS := -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp build/jp_ctrl_refresh5us.vvp build/jp_ctrl_wake1us_refresh2us.vvp
 
-.PHONY: all netlist rtl layout layout-png test check clean
+.PHONY: all netlist rtl layout layout-png plots test check clean
 
 all: netlist rtl
 	signoff sim signoff/jinpeak.toml function --corner $(CORNER)
@@ -57,6 +57,14 @@ build/layout/jp_pdh_core.gds: layout/jp_pdh_core.tcl
 # Picture of the core for the documentation
 layout-png: build/layout/jp_pdh_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/jp_pdh_core.png 900
+
+# Datasheet curves from the benches at the three corners
+PLOT_CORNERS := tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C
+
+plots: netlist rtl layout
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim signoff/jinpeak.toml linearity wakeup --corner $(PLOT_CORNERS) --out build/plots
+	python3 -m jinpeak.plots build/plots doc
 
 test:
 	python3 -m pytest -q tests

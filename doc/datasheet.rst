@@ -1,0 +1,154 @@
+Jinpeak readout channel
+=======================
+
+Jinpeak is one readout channel of a germanium strip-detector spectroscopy chip, delivered as a SKY130 hard macro. You connect one detector strip to IN and read the held peak of each pulse at OUT with your ADC. The channel integrates the strip's charge in a charge-sensitive amplifier, shapes it into a CR-RC^4 semi-gaussian pulse with 1 us peaking time, and holds the pulse's minimum on a MIM capacitor in a Kruiskamp-Leenaerts peak detect and hold. A SystemVerilog controller sequences track, hold and reset from the peak detector's flag, tells you with VALID when OUT may be sampled, and powers the channel down between acquisitions.
+
+Design
+------
+
+.. code-block:: text
+
+                 C_D            SK1               SK2
+    IN ──►[ jp_csa ]──► B ──||──┬──►[ K1, 2 poles ]──►[ K2, 2 poles ]──► shaped ──►[ jp_pdh_core + CH ]──► OUT ──► ADC (2 pF)
+      5 pF detector             R_D to V_BL                                              │ PEAK      ▲ GATE HOLD RESET ARM
+    IREF ──►[ jp_bias + start-up ]──► bias currents, V_BL, V_FB                          ▼           │
+    CLK, RST_N, ENABLE, HOLD_CYCLES, WAKE_CYCLES ──►[ jp_ctrl ]──► PD, RESTORE, GATE, HOLD, RESET, ARM, VALID
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - jp_csa
+     - Charge-sensitive amplifier: a cascode gain stage with a source-follower level shifter, the feedback capacitor split across both, and a continuous subthreshold MOS feedback that discharges it at about 100 pA less the detector leakage. A positive charge steps B down by Q/Cf.
+   * - jp_shaper
+     - CR differentiator and two Sallen-Key low-pass stages on jp_ota, with coincident pole pairs (tau = 250 ns), so that the pulse peaks 1 us after the charge. The stages carry a gain of about 6 and do not invert.
+   * - jp_bias
+     - Bias currents from the 10 uA reference, the baseline V_BL (about 0.80 V) and the feedback bias, with a start-up circuit.
+   * - jp_pdh_core
+     - Peak detect and hold with its 2.25 pF hold capacitor CH. In track the amplifier charges CH through a one-way sink, and in hold the same amplifier buffers CH onto OUT, so its offset cancels. PEAK goes high when the sink stops conducting after the peak.
+   * - jp_ctrl
+     - Controller on VDDD, clocked at 20 MHz, with the kit's clock-gate cell stopping its clock while the channel is off.
+
+The shaper output falls from V_BL, and OUT holds its minimum. The amplitude that your ADC converts is OUT in reset (the baseline) less OUT in hold, 25 mV/fC at the typical corner, with 20 fC (about 370 keV in germanium) as full scale.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - VDDD, VSSD
+     - supply
+     - controller supply, at the same voltage as VDDA
+   * - IN
+     - input
+     - detector strip, positive charge, up to 5 pF and 50 pA leakage
+   * - IREF
+     - input
+     - 10 uA reference current, pushed into the pin
+   * - OUT
+     - output
+     - held peak, V_BL less 25 mV/fC times the charge, into the ADC's 2 pF
+   * - CLK
+     - input
+     - 20 MHz controller clock, kept running in power-down
+   * - RST_N
+     - input
+     - asynchronous reset, active low; the channel leaves it powered down
+   * - ENABLE
+     - input
+     - high to wake the channel and acquire, low to power it down
+   * - HOLD_CYCLES[7:0]
+     - input
+     - hold time in clocks, clamped to 5 to 200 (10 us)
+   * - WAKE_CYCLES[9:0]
+     - input
+     - wake-up time in clocks, clamped to 210 to 800 (10.5 to 40 us)
+   * - VALID
+     - output
+     - high while OUT holds a settled peak
+
+Operation
+---------
+
+After RST_N the channel is powered down (PD high) and the controller's clock is stopped. When you raise ENABLE, the controller releases PD and raises RESTORE for 10 us, which brings the amplifier input back from the level a long power-down leaves it at. After WAKE_CYCLES clocks it resets CH to the shaper output for 4 us and opens the gate (TRACK).
+
+In TRACK the peak detector first nulls CH against its own offset, and 0.7 us into TRACK the controller raises ARM for two clocks, which takes a counted charge off CH. That charge is the arming threshold (about 0.3 fC at every corner). PEAK is ignored for the first 1.4 us of TRACK. After that the fall and rise of PEAK mark a pulse and its peak. The gate closes within three clocks of the rise, so a second pulse cannot charge CH, and HOLD is asserted for HOLD_CYCLES clocks. VALID rises three clocks after HOLD, when OUT has settled to within 1 mV, and stays high until the hold ends. Sample OUT while VALID is high.
+
+A reset follows every hold. It ends no earlier than 4 us after the peak, so CH samples a settled baseline, and you should read the baseline near its end (OUT in reset) for the amplitude. A TRACK that sees no pulse for 100 us is refreshed by a three-clock reset, which keeps the idle droop of CH from moving the threshold. ENABLE low returns the channel to power-down from any state.
+
+.. list-table:: Controller timing at 20 MHz
+   :header-rows: 1
+
+   * - Interval
+     - Clocks
+     - Time
+   * - RESTORE after ENABLE
+     - 200
+     - 10 us
+   * - wake-up, ENABLE to the first reset
+     - WAKE_CYCLES, 210 to 800
+     - 10.5 to 40 us
+   * - first reset, and reset after a peak
+     - at least 80 from the peak
+     - 4 us
+   * - PEAK ignored after TRACK starts
+     - 28
+     - 1.4 us
+   * - ARM after TRACK starts
+     - 14, for 2
+     - 0.7 us, for 0.1 us
+   * - PEAK rise to gate closed
+     - at most 3
+     - 150 ns
+   * - HOLD
+     - HOLD_CYCLES, 5 to 200
+     - 0.25 to 10 us
+   * - HOLD to VALID
+     - 3
+     - 150 ns
+   * - idle TRACK before a refresh
+     - 2000
+     - 100 us
+   * - refresh reset
+     - 3
+     - 150 ns
+
+Characteristics
+---------------
+
+@@TABLE
+
+Noise
+-----
+
+@@NOISE
+
+Recovery, rate and leakage
+--------------------------
+
+@@RATE
+
+Controller verification and implementation
+------------------------------------------
+
+@@LOGIC
+
+Layout
+------
+
+@@LAYOUT
+
+What is not characterised
+-------------------------
+
+@@NOT
