@@ -9,7 +9,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 -s jp_ctrl
 CELL_MODELS := -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp build/jp_ctrl_refresh5us.vvp build/jp_ctrl_wake1us_refresh2us.vvp
 
-.PHONY: all netlist rtl layout layout-png test check clean
+.PHONY: all netlist rtl logic layout layout-png test check clean
 
 all: netlist rtl
 	signoff sim signoff/jinpeak.toml function --corner $(CORNER)
@@ -45,6 +45,10 @@ build/jp_ctrl_refresh5us.vvp: rtl/jp_ctrl.sv
 build/jp_ctrl_wake1us_refresh2us.vvp: rtl/jp_ctrl.sv
 	@mkdir -p build
 	$(IVERILOG) -P jp_ctrl.WAKE_MIN=20 -P jp_ctrl.REFRESH_CYCLES=40 -o $@ $< $(CELL_MODELS)
+
+# Run the controller's logic bench against its reference model
+logic:
+	python3 -m jinpeak.logic --out build/logic
 
 # Draw the peak detector core with the kit's Magic generators
 build/layout/jp_pdh_core.gds: layout/jp_pdh_core.tcl

@@ -5,7 +5,7 @@
 module jp_ctrl_tb;
 
     localparam int PERIOD_NS = 50;
-    localparam int CYCLE_LIMIT = 2_000_000;
+    localparam int CYCLE_LIMIT = 1_000_000;
     localparam int PRINT_LIMIT = 30;
     localparam int WAIT_LIMIT = 5000;
     localparam int FALL_CLOCKS = 20;
@@ -140,10 +140,16 @@ module jp_ctrl_tb;
 
     always @(negedge clk) begin
         if (scoring) begin
-            check(!$isunknown(seen), $sformatf("unknown output %b", seen));
+            // Format a message only for a mismatch, which keeps the long sweeps fast
+            if ($isunknown(seen))
+                check(0, $sformatf("unknown output %b", seen));
+            else
+                case_checks[current]++;
             for (int i = 0; i < 7; i++)
-                check(seen[i] === expected[i], $sformatf("%s is %b, model %b",
-                    output_names[i], seen[i], expected[i]));
+                if (seen[i] !== expected[i])
+                    check(0, $sformatf("%s is %b, model %b", output_names[i], seen[i], expected[i]));
+                else
+                    case_checks[current]++;
             for (int i = 0; i < 7; i++) begin
                 if (seen[i] === 1'b1 && last_seen[i] !== 1'b1) begin
                     rose_at[i] = cycle;
