@@ -156,3 +156,8 @@ The ss, 85 C row above counts only the 23 samples in which the charge amplifier 
 
 The longer blanking adds 0.2 us to the window in which a pulse after a refresh or a reset is lost, so the blind bench's sweep now runs to 700 ns after the event.
 
+
+Controller count in a long fall
+-------------------------------
+
+The logic bench's long_fall case holds PEAK low for 2200 clocks of track. The controller's 11-bit state count wraps after 2048 clocks, so ARM rises a second time in the same track and PEAK is ignored for another 28 clocks. A shaped pulse falls for about 1 us, so no charge in range reaches this, and the case stands as a listed miss of the logic bench. A count that saturates in TRACK would remove it without moving any other clock count of the controller. That change is not in the RTL yet.

@@ -426,13 +426,18 @@ module jp_ctrl_tb;
     endtask
 
     // A second fall while the gate is closed
+    bit low_in_closed = 0;
+    always @(negedge clk)
+        if (model_phase == CLOSED_PHASE && !model.peak_seen) low_in_closed = 1;
+
     task automatic closed_fall_case();
         bit found;
         int holds;
         begin_case("closed_fall");
+        low_in_closed = 0;
         power_up(0, 20, NULL_LOW_CLOCKS);
         await_rise(GATE, "track", found);
-        for (int delay = 1; delay <= 26; delay++) begin
+        for (int delay = 0; delay <= 26; delay++) begin
             holds = rises[HOLD];
             add_fall(cycle + 40, FALL_CLOCKS);
             await_peak_rise(cycle + 40);
@@ -446,6 +451,7 @@ module jp_ctrl_tb;
             check(fell_at[HOLD] - rose_at[HOLD] == 20, $sformatf("HOLD lasted %0d clocks after a fall %0d clocks into the closed gate",
                 fell_at[HOLD] - rose_at[HOLD], delay));
         end
+        check(low_in_closed, "PEAK never reached the controller low in CLOSED");
         end_case();
     endtask
 
