@@ -160,4 +160,4 @@ The longer blanking adds 0.2 us to the window in which a pulse after a refresh o
 Controller count in a long fall
 -------------------------------
 
-The logic bench's long_fall case holds PEAK low for 2200 clocks of track. The controller's 11-bit state count wraps after 2048 clocks, so ARM rises a second time in the same track and PEAK is ignored for another 28 clocks. A shaped pulse falls for about 1 us, so no charge in range reaches this, and the case stands as a listed miss of the logic bench. A count that saturates in TRACK would remove it without moving any other clock count of the controller. That change is not in the RTL yet.
+The logic bench's long_fall case holds PEAK low for 2200 clocks of track. The controller's 11-bit state count wraps after 2048 clocks, so ARM rises a second time in the same track and PEAK is ignored for another 28 clocks. A shaped pulse falls for about 1 us, so no charge in range reaches this, and the case stands as a listed miss of the logic bench. The count now stops at its top in TRACK, which moves no other clock count of the controller, and the case passes.

@@ -137,7 +137,9 @@ module jp_ctrl #(
                 // that is real conduction, also one that began during a reset and is
                 // still running when the blanking ends.
                 TRACK: begin
-                    count <= count + 11'd1;
+                    // Stop the count at its top, so a long fall never repeats ARM or the blanking
+                    if (count != '1)
+                        count <= count + 11'd1;
                     if (count >= BLANK_CYCLES) begin
                         if (!peak_high)
                             fallen <= 1'b1;
