@@ -85,6 +85,7 @@ You need the tools on this machine's PATH (ngspice, xschem, Icarus Verilog, Magi
 
 ```
 make              # netlists the leaf cells, compiles the controller and runs the function bench at typical
+make logic        # runs the controller's logic bench in Icarus against its reference model
 make layout       # draws the peak detect and hold core into build/layout/ with Magic
 make layout-png   # redraws doc/jp_pdh_core.png from that layout with KLayout
 make check        # the layout, the unit tests, then `signoff run` on every configuration in signoff/, as CI does
@@ -126,6 +127,10 @@ In TRACK the peak detector first nulls CH: a push current of about 70 nA flows i
 | REFRESH_CYCLES, RESET_CYCLES | 2000, 3 | refresh after 100 us of idle track with a 150 ns reset, so the blind share stays small; the idle creep of CH is about 0.2 mV in 10 us at ff (scratch run) |
 | SETTLE_CYCLES | 80 (4 us) | least time from a peak to the end of the following reset |
 
+## Controller verification
+
+The controller is checked by a self-checking Icarus bench under benches/logic/. A reference model, written from the sequence and the parameter table above, predicts PD, RESTORE, GATE, HOLD, RESET, ARM and VALID on every clock, and the bench counts every output that differs from it or is unknown from the first assertion of RST_N on. Its cases cover the reset, the clock gate in OFF, both edges of the WAKE_CYCLES and HOLD_CYCLES clamps, the refresh of an idle track, PEAK low at track entry and at the end of the blanking, a fall while the gate is closed, a fall longer than the 11-bit count, ENABLE falling in every state, and a pulse swept clock by clock across a refresh and across the reset after a hold. `make logic` prints a line per case and `failures = N` at the end, which the logic row judges. A case that fails and is accepted would be listed with its reason in benches/logic/misses.txt, printed, and left out of N; the list is empty.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -133,7 +138,7 @@ In TRACK the peak detector first nulls CH: a push current of about 70 nA flows i
 | xschem/ | leaf cells jp_csa, jp_ota, jp_bias and jp_pdh_core, with symbols |
 | spice/ | levels above the leaves: jp_shaper, jp_channel, and jp_ctrl_io (the controller under d_cosim with its kit buffers) |
 | rtl/ | the controller jp_ctrl |
-| benches/ | one ngspice deck per bench of the specification's rows |
+| benches/ | one ngspice deck per bench of the specification's rows, and the controller's Icarus bench with its reference model in benches/logic/ |
 | jinpeak/ | the linearity measurement used by the linearity bench |
 | layout/ | the Magic script that draws jp_pdh_core, and the script that pictures it |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
