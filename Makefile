@@ -9,7 +9,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 -s jp_ctrl
 CELL_MODELS := -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp build/jp_ctrl_refresh5us.vvp build/jp_ctrl_wake1us_refresh2us.vvp
 
-.PHONY: all netlist rtl layout layout-png test check clean
+.PHONY: all netlist rtl layout layout-png spectrum test check clean
 
 all: netlist rtl
 	signoff sim signoff/jinpeak.toml function --corner $(CORNER)
@@ -57,6 +57,11 @@ build/layout/jp_pdh_core.gds: layout/jp_pdh_core.tcl
 # Picture of the core for the documentation
 layout-png: build/layout/jp_pdh_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/jp_pdh_core.png 900
+
+# Model a long spectrum of three lines at four rates from the model's block runs at one corner
+spectrum: netlist rtl layout
+	signoff sim signoff/jinpeak.toml channel_model --corner $(CORNER) -j 2 --out build/spectrum/run
+	python3 -m jinpeak.spectrum build/spectrum/run/spec/channel_model/$(CORNER)/model.json build/spectrum
 
 test:
 	python3 -m pytest -q tests

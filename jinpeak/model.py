@@ -493,13 +493,16 @@ def curves(channel, csa, shaper):
     every = max(1, len(recovery) // 300)
     c0, c1, c2 = channel.noise["coefficients"]
     spectrum = channel.noise["spectrum"]
+    pulse = shaper["pulses"][SHAPE_STEP_MV]
+    stride = max(1, len(pulse) // 800)
+    shape = normalised(pulse)[::stride]
     return {
         "shaper_pulses": {
-            "time_us": [round(r[0] * 1e6, 4) for r in shaper["pulses"][SHAPE_STEP_MV]],
+            "time_us": [round(r[0] * 1e6, 4) for r in pulse[::stride]],
             "charges_fc": CHARGES_FC,
             "output_v": {
                 f"{q:g}": [round(shaper["baseline_v"] - g * channel.shaper_amplitude_mv(q) / 1000, 6)
-                           for g in normalised(shaper["pulses"][SHAPE_STEP_MV])]
+                           for g in shape]
                 for q in CHARGES_FC},
         },
         "held": {
@@ -624,6 +627,8 @@ def main(argv):
             "b_return_mv_per_us": {f"{p[0]:g}": p[2] for p in channel.csa_points},
             "b_output_impedance_ohm": channel.rout,
             "recovery_current_pa": channel.recovery_a * 1e12,
+            "a_dc_v": csa["a_dc_v"],
+            "a_step_mv_per_fc": channel.csa_points[-1][3] / channel.csa_points[-1][0],
             "shaper_gain": shape["gain"],
             "shaper_peaking_us": shape["peaking_s"] * 1e6,
             "shaper_peak_factor": shape["peak_factor"],
