@@ -277,9 +277,10 @@ class Channel:
         self.shape = shaper["shape"]
         self.baseline_v = shaper["baseline_v"]
 
-        # Peak detect and hold
-        self.hold_offset_mv = pdh["hold_offset_mv"]
-        self.pdh_points = sorted(pdh["points"])
+        # Peak detect and hold, absent while its run is being set up
+        if pdh is not None:
+            self.hold_offset_mv = pdh["hold_offset_mv"]
+            self.pdh_points = sorted(pdh["points"])
 
         # Noise
         self.noise = noise
@@ -465,7 +466,7 @@ def run_blocks(runner):
                                       {"b_dc": f"{csa['b_dc_v']:.6g}", "rout": f"{csa['rout_ohm']:.6g}"})
     shaper = parse_shaper(shaper_lines, folder)
 
-    partial = Channel(csa, shaper, {"hold_offset_mv": 0.0, "points": [(0, 0, 0), (1, 0, 0)]}, None)
+    partial = Channel(csa, shaper, None, None)
     values = {"vbl": f"{shaper['baseline_v']:.6g}", "tau": f"{shaper['shape']['tau_s']:.6g}"}
     for index, charge in enumerate(CHARGES_FC, 1):
         values[f"a{index}"] = f"{partial.shaper_amplitude_mv(charge) / 1000:.6g}"
