@@ -450,10 +450,16 @@ class Runner:
         with open(os.path.join(self.root, deck)) as handle:
             text = handle.read()
         start = time.time()
-        print(f"model: running {deck}", flush=True)
+        report(f"model: running {deck}")
         lines = run_one(text, values or {}, stem, self.root, self.header, self.netlist, folder)
-        print(f"model: {deck} done in {time.time() - start:.0f} s", flush=True)
+        report(f"model: {deck} done in {time.time() - start:.0f} s")
         return lines, folder
+
+
+def report(message):
+    """Print a whole line at once, because the runs report from several threads."""
+    sys.stdout.write(message + "\n")
+    sys.stdout.flush()
 
 
 def run_blocks(runner):
