@@ -7,7 +7,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from jinpeak.measure import best_line, inl_pct
+from jinpeak.measure import best_line, inl_pct, read_log
 from jinpeak.sweep import run_one
 
 CHARGES_FC = [0.5, 1, 2, 4, 8, 12, 16, 20]
@@ -487,9 +487,9 @@ def run_noise(runner):
 
 def run_transistors(runner):
     """Held amplitude of the transistor channel with its controller at 10 fC."""
-    lines, _ = runner.run("benches/linearity.sp", {"qfc": f"{GAIN_CHARGE_FC:g}"}, "channel_10fc")
-    points = read_points(lines, "held_point", 2, 1)
-    return points[0][1] / points[0][0]
+    _, folder = runner.run("benches/linearity.sp", {"qfc": f"{GAIN_CHARGE_FC:g}"}, "channel_10fc")
+    (charge, held), = read_log(os.path.join(folder, "run.log"), "held_point", 1)
+    return held / charge
 
 
 def curves(channel, csa, shaper):
