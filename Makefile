@@ -9,7 +9,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 -s jp_ctrl
 CELL_MODELS := -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp build/jp_ctrl_refresh5us.vvp build/jp_ctrl_wake1us_refresh2us.vvp
 
-.PHONY: all netlist rtl logic layout layout-png plots test check clean
+.PHONY: all netlist rtl logic layout layout-png plots spectrum test check clean
 
 all: netlist rtl
 	signoff sim signoff/jinpeak.toml function --corner $(CORNER)
@@ -69,6 +69,11 @@ plots: netlist rtl layout
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	signoff sim signoff/jinpeak.toml linearity wakeup --corner $(PLOT_CORNERS) --out build/plots
 	python3 -m jinpeak.plots build/plots doc
+
+# Model a long spectrum of three lines at four rates from the model's block runs at one corner
+spectrum: netlist rtl layout
+	signoff sim signoff/jinpeak.toml channel_model --corner $(CORNER) -j 2 --out build/spectrum/run
+	python3 -m jinpeak.spectrum build/spectrum/run/spec/channel_model/$(CORNER)/model.json build/spectrum
 
 test:
 	python3 -m pytest -q tests
