@@ -67,7 +67,7 @@ PLOT_CORNERS := tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C
 
 plots: netlist rtl layout
 	python3 -m pip install -q --disable-pip-version-check matplotlib
-	signoff sim signoff/jinpeak.toml linearity wakeup --corner $(PLOT_CORNERS) --out build/plots
+	signoff sim signoff/jinpeak.toml linearity wakeup channel_model --corner $(PLOT_CORNERS) --out build/plots
 	python3 -m jinpeak.plots build/plots doc
 
 # Model a long spectrum of three lines at four rates from the model's block runs at one corner

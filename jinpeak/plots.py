@@ -4,12 +4,14 @@ import json
 import os
 import subprocess
 import sys
+import textwrap
 
 from jinpeak import measure, wakeup
 
 CORNERS = ["tt_1v80_27C", "ss_1v62_m20C", "ff_1v98_85C"]
 COLOURS = {"tt_1v80_27C": "tab:blue", "ss_1v62_m20C": "tab:green", "ff_1v98_85C": "tab:red"}
 FULL_SCALE_FC = 20.0
+STEP_US = 1.0  # the model's shaper run steps B at 1 us
 SIZE = (6.0, 3.6)
 DPI = 100
 
@@ -48,15 +50,15 @@ def read_held_errors(path):
 
 def model_report(runs, corner="tt_1v80_27C"):
     """The model's parameters and curves, as the model bench wrote them."""
-    with open(bench_log(runs, "model", corner, "model.json")) as handle:
+    with open(bench_log(runs, "channel_model", corner, "model.json")) as handle:
         return json.load(handle)
 
 
 def finish(figure, axes, caption, path):
     """Label the source run under the plot and write a small PNG."""
     axes.grid(True, alpha=0.3)
-    figure.text(0.01, 0.01, caption, fontsize=6.5, color="0.3")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 130)), fontsize=6.5, color="0.3")
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(path, dpi=DPI)
     print(f"plots: wrote {path}", flush=True)
 
@@ -78,7 +80,7 @@ def plot_held_output(pyplot, runs, out, source):
     deviation.set_ylabel("deviation from best line (% FS)")
     deviation.axhline(0, color="0.5", lw=0.8)
     deviation.grid(True, alpha=0.3)
-    finish(figure, amplitude, f"linearity bench, signoff sim at tt, ss, ff, {source}", os.path.join(out, "held_output.png"))
+    finish(figure, amplitude, f"linearity bench, signoff sim at tt, ss, ff, extracted core with schematic blocks, {source}", os.path.join(out, "held_output.png"))
     pyplot.close(figure)
 
 
@@ -93,7 +95,7 @@ def plot_held_error(pyplot, runs, out, source):
     axes.set_ylabel("held minus shaper peak (mV)")
     axes.set_ylim(-12, 12)
     axes.legend(fontsize=7)
-    finish(figure, axes, f"linearity bench, signoff sim at tt, ss, ff, {source}; band: the specification's +/-10 mV",
+    finish(figure, axes, f"linearity bench, signoff sim at tt, ss, ff, extracted core with schematic blocks, {source}; band: the specification's +/-10 mV",
            os.path.join(out, "held_error.png"))
     pyplot.close(figure)
 
@@ -115,8 +117,92 @@ def plot_wakeup(pyplot, runs, out, source):
     axes.set_ylabel("OUT less its operating point (mV)")
     axes.set_ylim(-10, 10)
     axes.legend(fontsize=7)
-    finish(figure, axes, f"wakeup bench, signoff sim at tt, ss, ff, {source}; band: +/-2 mV; OUT floats in track",
+    finish(figure, axes, f"wakeup bench, signoff sim at tt, ss, ff, extracted core with schematic blocks, {source}; band: +/-2 mV; OUT floats in track",
            os.path.join(out, "wakeup.png"))
+    pyplot.close(figure)
+
+
+def plot_shaper_pulse(pyplot, runs, out, source):
+    """Shaper output after each charge, from the model bench's shaper run."""
+    report = model_report(runs)
+    pulses = report["curves"]["shaper_pulses"]
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for charge in pulses["charges_fc"]:
+        trace = pulses["output_v"][str(charge)]
+        axes.plot([time - STEP_US for time in pulses["time_us"]], trace, lw=0.9, label=f"{charge} fC")
+    axes.set_xlabel("time after the step of B (us)")
+    axes.set_ylabel("shaper output (V)")
+    axes.legend(fontsize=6, ncol=2)
+    finish(figure, axes, f"shaper run of the channel_model bench (a step of B for each charge through the amplifier's output impedance), signoff sim at tt, schematic shaper, {source}",
+           os.path.join(out, "shaper_pulse.png"))
+    pyplot.close(figure)
+
+
+def plot_enc(pyplot, runs, out, source):
+    """ENC against detector capacitance from the model's noise coefficients."""
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        curve = model_report(runs, corner)["curves"]["enc_vs_detector"]
+        axes.plot(curve["detector_pf"], curve["enc_e"], "o-", ms=3, color=COLOURS[corner], label=corner)
+    axes.axhline(450, color="0.4", lw=0.8, ls="--")
+    axes.axvline(5, color="0.6", lw=0.8, ls=":")
+    axes.set_xlabel("detector capacitance (pF)")
+    axes.set_ylabel("ENC (e rms, estimate)")
+    axes.legend(fontsize=7)
+    finish(figure, axes, f"channel_model bench, noise run and model, signoff sim at tt, ss, ff, extracted core with schematic blocks, {source}; an estimate from .noise",
+           os.path.join(out, "enc_vs_detector.png"))
+    pyplot.close(figure)
+
+
+def plot_noise(pyplot, runs, out, source):
+    """Input-referred noise current and its fitted terms, and the shaper output noise."""
+    noise = model_report(runs)["curves"]["noise"]
+    frequency = noise["frequency_hz"]
+    figure, (inputs, output) = pyplot.subplots(1, 2, figsize=SIZE)
+    root = lambda values, scale: [scale * max(value, 0.0) ** 0.5 for value in values]
+    inputs.loglog(frequency, root(noise["input_a2_hz"], 1e15), color="k", lw=1.2, label="simulated")
+    for key, label in (("parallel_a2_hz", "parallel"), ("series_1f_a2_hz", "series 1/f"),
+                       ("series_white_a2_hz", "series white")):
+        values = root(noise[key], 1e15)
+        if any(values):
+            inputs.loglog(frequency, values, lw=0.8, ls="--", label=label)
+    inputs.set_xlabel("frequency (Hz)")
+    inputs.set_ylabel("input noise current (fA/rtHz)")
+    inputs.legend(fontsize=6)
+    output.loglog(frequency, root(noise["output_v2_hz"], 1e9), color="tab:blue", lw=1.2)
+    output.set_xlabel("frequency (Hz)")
+    output.set_ylabel("shaper output noise (nV/rtHz)")
+    output.grid(True, alpha=0.3, which="both")
+    finish(figure, inputs, f"noise run of the channel_model bench (.noise, 5 pF detector), signoff sim at tt, extracted core with schematic blocks, {source}; an estimate",
+           os.path.join(out, "noise_spectrum.png"))
+    pyplot.close(figure)
+
+
+def plot_line_width(pyplot, runs, out, source):
+    """Germanium line width against energy from the model."""
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        curve = model_report(runs, corner)["curves"]["line_width"]
+        axes.plot(curve["energy_kev"], curve["fwhm_kev"], "-", color=COLOURS[corner], label=corner)
+    axes.set_xlabel("energy in germanium (keV)")
+    axes.set_ylabel("line width, FWHM (keV)")
+    axes.legend(fontsize=7)
+    finish(figure, axes, f"channel_model bench, signoff sim at tt, ss, ff, from the model with its parameters from block runs, {source}",
+           os.path.join(out, "line_width.png"))
+    pyplot.close(figure)
+
+
+def plot_recovery(pyplot, runs, out, source):
+    """Amplifier output B returning after a full-scale charge."""
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        curve = model_report(runs, corner)["curves"]["recovery"]
+        axes.plot(curve["time_us"], curve["b_v"], lw=1.0, color=COLOURS[corner], label=corner)
+    axes.set_xlabel("time after a 20 fC charge (us)")
+    axes.set_ylabel("amplifier output B (V)")
+    axes.legend(fontsize=7)
+    finish(figure, axes, f"amplifier run of the channel_model bench, 5 pF and 50 pA detector, signoff sim at tt, ss, ff, schematic, {source}",
+           os.path.join(out, "recovery.png"))
     pyplot.close(figure)
 
 
@@ -129,11 +215,16 @@ def main(argv):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    source = f"extracted core, commit {commit()}"
+    source = f"commit {commit()}"
     try:
         plot_held_output(pyplot, runs, out, source)
         plot_held_error(pyplot, runs, out, source)
         plot_wakeup(pyplot, runs, out, source)
+        plot_shaper_pulse(pyplot, runs, out, source)
+        plot_enc(pyplot, runs, out, source)
+        plot_noise(pyplot, runs, out, source)
+        plot_line_width(pyplot, runs, out, source)
+        plot_recovery(pyplot, runs, out, source)
     except (OSError, ValueError, KeyError) as error:
         print(f"plots: {error}")
         return 1
