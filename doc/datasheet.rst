@@ -131,12 +131,40 @@ Characteristics
 Noise
 -----
 
-@@NOISE
+The ENC figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is taken from a .noise analysis of the channel in track from IN to the shaper output, with the 5 pF detector and the shot noise of its 50 pA leakage, and divided by the peak per electron from a transient of the same deck.
+
+The model splits that noise into a parallel term, a series 1/f term and a series white term, fitted to the input-referred spectrum from 10 kHz to 2 MHz, and integrates them with the CR-RC^4 weighting at the measured peaking time. The output noise outside that band (the feedback region and the Sallen-Key stages' own wideband noise) is added as simulated. The 1/f term fits to zero at every corner, because the 1/f noise of the input pair lies below 10 kHz at this peaking time, where the out-of-band term carries it. The model's ENC agrees with the noise bench within 1 % at every corner.
+
+.. figure:: noise_spectrum.png
+
+   Input-referred noise current with the fitted terms (left) and the noise density at the shaper output (right), tt.
+
+.. figure:: enc_vs_detector.png
+
+   ENC against the detector capacitance. The model scales the series terms with the capacitance and keeps the out-of-band part at its 5 pF value.
+
+The line width in germanium is
+
+   FWHM = 2.355 x 2.96 eV x k x sqrt(ENC^2 + F N)
+
+for N electron-hole pairs, with the Fano factor F = 0.083, the upper end of the range given by T. Papp et al., "A new approach to the determination of the Fano factor for semiconductor detectors" (X-Ray Spectrometry, 2005). k is the channel's local gain over its calibration slope, so the nonlinearity and the change of the held error with amplitude widen the line where they steepen the response. A constant held error or offset only shifts a line, and your energy calibration removes it.
+
+.. figure:: line_width.png
+
+   Line width against energy, from the model.
 
 Recovery, rate and leakage
 --------------------------
 
-@@RATE
+A large pulse is followed by a slow recovery. The feedback MOS discharges the feedback capacitor with its own current less the detector leakage, so B returns linearly after a 20 fC pulse, and a second large pulse within that time can take node A below its floor. The held value then comes out low while VALID is high. The channel has no overload flag, so keep the average rate of full-scale pulses below the limit in the table, or treat events within the recovery time of a large one as suspect.
+
+@@RATETABLE
+
+The rate limit is the recovery current over the full-scale charge, (I_rec + 50 pA - I_leak) / 20 fC with more leakage. The leakage limit is the lower of the recovery current plus the bench's 50 pA and the first leakage of a sweep at which node A leaves its window (0.83 V to VDDA less 0.4 V).
+
+.. figure:: recovery.png
+
+   Amplifier output B after a 20 fC charge with the 5 pF, 50 pA detector.
 
 Controller verification and implementation
 ------------------------------------------
@@ -146,9 +174,20 @@ Controller verification and implementation
 Layout
 ------
 
-@@LAYOUT
+The peak detect and hold core and its hold capacitor CH are drawn in Magic by layout/jp_pdh_core.tcl from the kit's device generators, with a row of kit standard cells for the core's decode logic. The input pair is split into eight fingers a side, interdigitated ABBA over BAAB with a dummy at each end, and the steering pair and the mirrors are matched the same way. The drawn core is 147.1 x 198.1 um (29,144 um²), passes the kit's DRC and LVS against its schematic in `signoff run signoff/jp_pdh_core.toml`, and is simulated from its extracted netlist in every bench that holds it.
+
+.. figure:: jp_pdh_core.png
+
+   jp_pdh_core as drawn by layout/jp_pdh_core.tcl, pictured by ``make layout-png``. CH is the large capacitor at the upper left.
 
 What is not characterised
 -------------------------
 
-@@NOT
+The following are not characterised:
+
+- Noise in a transient. Every ENC is an estimate from .noise and the line width is computed from it, not measured on simulated spectra.
+- The charge amplifier, the shaper and the bias block are not laid out. Only the peak detect and hold core with its hold capacitor is drawn and extracted (capacitance only), and the other blocks are simulated as schematics with estimated wire loads.
+- The controller's routed layout is not extracted. Its netlist runs at transistor level in the power bench without wiring parasitics.
+- Pile-up and overload. Figures are taken on isolated pulses, and the rate limit comes from the model.
+- Mismatch of the gain, the INL and the noise. Mismatch samples were run for the held error, the arming threshold and the operating point only.
+- Negative input charge, and the second peaking time. Both are later modes.

@@ -19,12 +19,12 @@ First review
      - The comparator watched the amplifier output, which drives OUT in reset and hold, so a stale fall and rise at track entry closed the gate on the baseline.
      - high
      - PEAK senses the sink gate, held at VSSA outside track. The controller ignores PEAK for three clocks after entering track and needs it high for two clocks before it accepts a fall.
-     - function bench (zero-charge cycles give no VALID). The logic bench is not built yet.
+     - function bench (zero-charge cycles give no VALID); logic bench, whose entry_low case holds PEAK low for 1 to 24 clocks at track entry and expects no hold, row logic
    * - R2
      - Nothing raises CH in track, so leakage slowly disarms the PDH and a pulse spanning the end of reset leaves CH mid-pulse.
      - high
      - A track of 10 us with no fall of PEAK is refreshed by a 0.5 us reset.
-     - function bench (40 us of idle track, then a 1 fC pulse is caught). The logic bench is not built yet.
+     - function bench (40 us of idle track, then a 1 fC pulse is caught); logic bench, cases refresh and refresh_sweep (refresh after 100 us of idle track, a pulse swept across it clock by clock), row logic
    * - R3
      - SK1 was fed from the CR node, whose impedance adds to its input resistor, so the gain missed gain_typical and ss fell below 20 mV/fC.
      - high
@@ -39,7 +39,7 @@ First review
      - At the cap-low corner the 2 pF CH is 1.78 pF, and 0.2 nA droops it 1.12 mV in 10 us. HOLD_CYCLES of 255 allowed 12.75 us.
      - high
      - CH is 2.25 pF nominal, leakage onto CH at most 0.1 nA with the sink as a series pair whose middle node follows OUT in hold, and HOLD_CYCLES is clamped to 200.
-     - row droop at ff. The logic bench is not built yet.
+     - row droop at ff; logic bench, cases hold_199 to hold_255 (a HOLD_CYCLES above 200 holds 200 clocks), row logic
    * - R6
      - Settling was judged against the same run's final value, so a dead bias or a stuck OUT passed, and the wake-up bench began from all nodes at 0 V.
      - high
@@ -59,12 +59,12 @@ First review
      - After a large pulse node A returns slowly, and a second large pulse in that time drives A below its floor.
      - medium
      - No change to the rows, which are measured on isolated pulses. The datasheet will give the recovery time and the rate that follows.
-     - not covered yet: the datasheet is not written
+     - model and channel_model benches (recovery current and time after 20 fC from the amplifier's block run, with the rate that follows), stated in the datasheet, section "Recovery, rate and leakage"
    * - R10
      - WAKE_CYCLES of 0 opened the gate while the channel still settled.
      - medium
      - The controller never waits fewer than WAKE_MIN clocks.
-     - function bench runs with WAKE_CYCLES of 0. The logic bench is not built yet.
+     - function bench runs with WAKE_CYCLES of 0; logic bench, cases wake_0 to wake_1023 (the first reset never comes before WAKE_MIN clocks), row logic
 
 Second review
 -------------
@@ -144,7 +144,7 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - The charge amplifier's feedback saturates at 75 to 200 pA (75 to 100 pA at ss, 85 C and 175 to 200 pA at ss, -20 C, scratch operating points of the schematic without mismatch), so the largest leakage and the largest rate of full-scale pulses are not stated.
      - medium
      - The model gives the largest leakage and rate from the recovery current in a block simulation, and the datasheet states them.
-     - not covered yet: the model and the datasheet are not built (listed in signoff/pending)
+     - model and channel_model benches (the largest leakage from a sweep of node A against leakage and from the recovery current, the largest rate of full-scale pulses), stated in the datasheet, section "Recovery, rate and leakage"
    * - D5
      - V_BL is a current times a poly resistor and moves with the resistor corner and temperature, which narrows the Sallen-Key input headroom at the low supply.
      - low
@@ -154,7 +154,7 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - Each refresh blinded the channel for its 0.5 us reset and the lead a pulse needs to fall by the threshold, 6 % of pulses at tt, and the idle-track creep through the lvt sink forced a refresh every 10 us.
      - high
      - The refresh reset lasts three clocks, and the sink's lower device is off while the sink is idle, which cuts the creep to about 0.2 mV in 10 us at ff, so the refresh comes after 100 us of idle track.
-     - blind bench at tt (a 2 fC pulse swept in 100 ns steps across a refresh and across a post-hold reset, with the controller), row refresh_loss
+     - blind bench at tt (a 2 fC pulse swept in 100 ns steps across a refresh and across a post-hold reset, with the controller), row refresh_loss; logic bench, cases refresh_sweep and reset_sweep (the arrival swept clock by clock), row logic
    * - D7
      - The wakeup bench made its own resets from a PWL source, so its figure was not the controller's, and WAKE_CYCLES of 1023 put the first reset at 51 us.
      - medium
@@ -164,7 +164,7 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - No model figure can catch a circuit fault, and the model must read the baseline one hold offset below V_BL.
      - medium
      - Rows bound the model's own gain, INL and ENC, and the model takes the hold offset from the core's block run.
-     - not covered yet: the model is not built (listed in signoff/pending)
+     - rows model_own_gain, model_own_inl and model_own_enc of the channel_model bench at every corner; the planted fault (the amplifier's feedback capacitor drawn 3.0 um square) is caught by model_own_gain; the model reads the held amplitude against OUT in reset with the hold offset from the core's block run; row model_gain
    * - D9
      - With the controller counted, the power-down budget exceeds its row: the clock-gate cell, a buffer on CLK and 31 flops' leakage.
      - medium
