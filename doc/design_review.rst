@@ -18,7 +18,7 @@ First review
    * - R1
      - The comparator watched the amplifier output, which drives OUT in reset and hold, so a stale fall and rise at track entry closed the gate on the baseline.
      - high
-     - PEAK senses the sink gate, held at VSSA outside track. The controller ignores PEAK for three clocks after entering track and needs it high for two clocks before it accepts a fall.
+     - PEAK senses the sink gate, held at VSSA outside track. The plan's controller ignored PEAK for three clocks after entering track. It now ignores PEAK for 28 clocks, which cover the null of CH, the arming and the synchroniser, and takes any low after that as a fall.
      - function bench (zero-charge cycles give no VALID); logic bench, whose entry_low case holds PEAK low for 1 to 24 clocks at track entry and expects no hold, row logic
    * - R2
      - Nothing raises CH in track, so leakage slowly disarms the PDH and a pulse spanning the end of reset leaves CH mid-pulse.
