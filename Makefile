@@ -8,8 +8,9 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 -s jp_ctrl
 CELL_MODELS := -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 BENCH_CONTROLLERS := build/jp_ctrl_wake1us.vvp build/jp_ctrl_refresh5us.vvp build/jp_ctrl_wake1us_refresh2us.vvp
+FLOW_RESULTS := build/flow/results/sky130hd/jp_ctrl/base
 
-.PHONY: all netlist rtl layout layout-png test check clean
+.PHONY: all netlist rtl layout flow layout-png test check clean
 
 all: netlist rtl
 	signoff sim signoff/jinpeak.toml function --corner $(CORNER)
@@ -19,6 +20,8 @@ netlist: $(NETLISTS)
 rtl: build/jp_ctrl.vvp $(BENCH_CONTROLLERS)
 
 layout: build/layout/jp_pdh_core.gds
+
+flow: build/jp_ctrl_routed.spice
 
 # Netlist one leaf as a subcircuit
 build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -54,6 +57,15 @@ build/layout/jp_pdh_core.gds: layout/jp_pdh_core.tcl
 	@grep '^jp_pdh_core:' build/layout.log
 	@test -f $@
 
+# Route the controller with the kit's stock flow
+$(FLOW_RESULTS)/6_final_power.v: rtl/jp_ctrl.sv flow/jp_ctrl.sh flow/config.mk flow/constraint.sdc flow/post_final.tcl
+	@rm -rf build/flow
+	flow/jp_ctrl.sh build/flow || { rm -f $@; exit 1; }
+
+# Routed controller at transistor level, for the power bench
+build/jp_ctrl_routed.spice: $(FLOW_RESULTS)/6_final_power.v jinpeak/routed.py
+	python3 -m jinpeak.routed $< $@
+
 # Picture of the core for the documentation
 layout-png: build/layout/jp_pdh_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/jp_pdh_core.png 900
@@ -61,7 +73,7 @@ layout-png: build/layout/jp_pdh_core.gds
 test:
 	python3 -m pytest -q tests
 
-check: netlist rtl layout test
+check: netlist rtl layout flow test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
