@@ -2,10 +2,8 @@ Jinpeak supply current, armed and in power-down
 
 .include $ROOT/spice/jp_shaper.spice
 .include $ROOT/spice/jp_channel.spice
-.include $ROOT/build/jp_ctrl_routed.spice
-
-* KLU takes about 40 % off the time of the routed controller's 3000 transistors
-.option klu
+.include $ROOT/spice/jp_ctrl_io.spice
+.model jp_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/jp_ctrl.vvp"]
 
 * Supplies, and the reference switched off after the channel powers down
 vdda vdda 0 {vdd}
@@ -29,11 +27,11 @@ vlo lo 0 0
 xch vdda 0 in iref out pd restore gate hold reset arm peak jp_channel
 cadc out 0 2p
 xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ peak pd restore gate hold reset arm valid jp_ctrl_routed
++ peak pd restore gate hold reset arm valid jp_ctrl_io
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v.xio.vclock_gate#branch gate pd vdda
+save i(vdda) i(vddd) gate pd vdda
 tran 10n 47u
 
 * Armed means PD low and the gate open
@@ -50,21 +48,12 @@ meas tran ia_active avg i(vdda) from=27u to=32u
 meas tran id_active avg i(vddd) from=27u to=32u
 meas tran ia_down avg i(vdda) from=42u to=47u
 meas tran id_down avg i(vddd) from=42u to=47u
-meas tran id_gate_down avg i(v.xio.vclock_gate) from=42u to=47u
 meas tran supply avg v(vdda) from=27u to=32u
 let active_power_mw = -(ia_active + id_active)*supply*1e3
 let pd_current_ua = -(ia_down + id_down)*1e6
 let vdda_ua = -ia_active*1e6
 let vddd_ua = -id_active*1e6
 echo "power: active VDDA $&vdda_ua uA, VDDD $&vddd_ua uA"
-
-* Power-down parts against their budgets
-let down_vdda_ua = -ia_down*1e6
-let down_vddd_ua = -id_down*1e6
-let down_gate_ua = id_gate_down*1e6
-let down_rest_ua = down_vddd_ua - down_gate_ua
-echo "power: power-down VDDA $&down_vdda_ua uA (budget 0.4 uA), VDDD $&down_vddd_ua uA"
-echo "power: power-down VDDD parts, clock gate with CLK running $&down_gate_ua uA (budget 0.7 uA), rest of the controller $&down_rest_ua uA (budget 0.8 uA)"
 echo "active_power_mw = $&active_power_mw"
 echo "pd_current_ua = $&pd_current_ua"
 .endc

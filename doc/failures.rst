@@ -156,3 +156,8 @@ The ss, 85 C row above counts only the 23 samples in which the charge amplifier 
 
 The longer blanking adds 0.2 us to the window in which a pulse after a refresh or a reset is lost, so the blind bench's sweep now runs to 700 ns after the event.
 
+
+Power bench run time with the routed controller
+-----------------------------------------------
+
+With the routed controller at transistor level in place of its d_cosim model, the power bench stopped at signoff's 30-minute time-out at tt and at ff. The controller adds 287 kit cells, about 3000 transistors, to the deck, and at the project's reltol of 1e-4 each clock period costs about 200 Newton iterations. A controller-only scratch deck of 0.4 us spent 36 s in the transient with the default solver and 22 s with KLU, and about 3 minutes more in reading the netlist, so the bench's 47 us would take well over an hour even with KLU, which was also tried in the full bench. A bench's `minutes` of 30 did not lengthen the time-out. The power bench keeps the d_cosim controller until the measurement is split into runs that fit the time-out.
