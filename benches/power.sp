@@ -1,4 +1,4 @@
-Jinpeak supply current, armed and in power-down
+Jinpeak analog supply current, armed and in power-down
 
 .include $ROOT/spice/jp_shaper.spice
 .include $ROOT/spice/jp_channel.spice
@@ -49,12 +49,13 @@ meas tran id_active avg i(vddd) from=27u to=32u
 meas tran ia_down avg i(vdda) from=42u to=47u
 meas tran id_down avg i(vddd) from=42u to=47u
 meas tran supply avg v(vdda) from=27u to=32u
-let active_power_mw = -(ia_active + id_active)*supply*1e3
-let pd_current_ua = -(ia_down + id_down)*1e6
-let vdda_ua = -ia_active*1e6
-let vddd_ua = -id_active*1e6
-echo "power: active VDDA $&vdda_ua uA, VDDD $&vddd_ua uA"
-echo "active_power_mw = $&active_power_mw"
-echo "pd_current_ua = $&pd_current_ua"
+let vdda_active_ua = -ia_active*1e6
+let vdda_down_ua = -ia_down*1e6
+let buffers_active_ua = -id_active*1e6
+let buffers_down_ua = -id_down*1e6
+echo "power: VDDD of the d_cosim controller's pin buffers, left out of the totals: $&buffers_active_ua uA armed, $&buffers_down_ua uA powered down"
+echo "vdda_active_ua = $&vdda_active_ua"
+echo "vdda_down_ua = $&vdda_down_ua"
+echo "supply_v = $&supply"
 .endc
 .end

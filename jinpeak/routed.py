@@ -34,7 +34,7 @@ class NetlistError(ValueError):
 
 
 def read_kit(paths):
-    """Pin order of each kit cell, and whether it holds any device."""
+    """Pin order of each kit cell, whether it holds any device, and its SPICE text."""
     cells = {}
     for path in paths:
         name = None
@@ -46,8 +46,11 @@ def read_kit(paths):
             keyword = words[0].lower()
             if keyword == ".subckt":
                 name = words[1]
-                cells[name] = {"pins": [w for w in words[2:] if "=" not in w], "devices": 0}
-            elif keyword == ".ends":
+                cells[name] = {"pins": [w for w in words[2:] if "=" not in w], "devices": 0, "text": [line]}
+                continue
+            if name:
+                cells[name]["text"].append(line)
+            if keyword == ".ends":
                 name = None
             elif name and words[0][0].lower() in "xmdrcq":
                 cells[name]["devices"] += 1
@@ -225,7 +228,11 @@ def main(argv=None):
         "* " + (", ".join(f"{n} {c}" for c, n in sorted(dropped.items())) or "none"),
         "",
     ]
-    Path(args.output).write_text("\n".join(lines) + spice)
+    # Carry the kit cells along, so that a bench needs no list of them
+    library = ["", "* Kit cells used above, as in the kit's SPICE"]
+    for cell in sorted(kept):
+        library += kit[cell]["text"] + [""]
+    Path(args.output).write_text("\n".join(lines) + spice + "\n".join(library))
     print(f"routed: {cells} cells of {len(kept)} kinds written to {args.output}, "
           f"{sum(dropped.values())} cells without devices left out, {constants} constant pins")
     return 0

@@ -114,10 +114,12 @@ def test_written_file(tmp_path):
     assert main([str(CASE / "jp_ctrl.v"), str(out), "--kit", str(KIT)]) == 0
     lines = out.read_text().splitlines()
     assert lines[0].startswith("* ")
-    assert lines[-1] == ".ends jp_ctrl_routed"
+    assert ".ends jp_ctrl_routed" in lines
+    cells = [number for number, line in enumerate(lines) if line.startswith(".subckt sky130_fd_sc_hd__")]
+    assert len(cells) == 6
+    assert min(cells) > lines.index(".ends jp_ctrl_routed")
 
 
-@pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A").is_dir(), reason="no sky130A")
 def test_real_kit_holds_the_cells(netlist):
     from jinpeak.routed import default_kit
     kit = read_kit(default_kit())
