@@ -12,6 +12,8 @@ Jinpeak is one readout channel of a germanium strip-detector spectroscopy chip, 
 
 A positive input charge steps the amplifier output B down by Q/Cf. The CR differentiator and both Sallen-Key stages do not invert, so the shaper output falls from its baseline V_BL (0.80 V), and OUT holds its minimum. The gain is 25 mV/fC at the typical corner, and 20 fC is full scale.
 
+The [datasheet](doc/datasheet.rst) is the user guide: pins, operation and timing, every figure at the three corners, the noise and line width, the rate and leakage limits, and what is not characterised.
+
 ## Results
 
 The table below is from `.ci/run` on a clean clone of commit 2ad807d on 2026-12-23 (`make check`, whose `signoff run signoff/jinpeak.toml` ended in SIGNOFF OPEN with every miss listed in `signoff/pending`, and `signoff run signoff/jp_pdh_core.toml` in SIGNOFF PASS; 24.7 minutes on 8 cores). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Rows marked "extracted core" simulate jp_pdh_core from its extracted layout (capacitance only) with the other blocks and the controller's pin buffers as schematics. The others hold no part of the core. The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
@@ -86,6 +88,9 @@ You need the tools on this machine's PATH (ngspice, xschem, Icarus Verilog, Magi
 ```
 make              # netlists the leaf cells, compiles the controller and runs the function bench at typical
 make logic        # runs the controller's logic bench in Icarus against its reference model
+make flow         # routes the controller with the stock OpenROAD flow and writes its netlist at transistor level
+make plots        # reruns the linearity, wakeup and channel_model benches at tt, ss and ff and redraws the datasheet's plots
+make spectrum     # records a long spectrum with the model at CORNER into build/spectrum/ (about 4 minutes, not in CI)
 make layout       # draws the peak detect and hold core into build/layout/ with Magic
 make layout-png   # redraws doc/jp_pdh_core.png from that layout with KLayout
 make check        # the layout, the unit tests, then `signoff run` on every configuration in signoff/, as CI does
@@ -127,9 +132,19 @@ In TRACK the peak detector first nulls CH: a push current of about 70 nA flows i
 | REFRESH_CYCLES, RESET_CYCLES | 2000, 3 | refresh after 100 us of idle track with a 150 ns reset, so the blind share stays small; the idle creep of CH is about 0.2 mV in 10 us at ff (scratch run) |
 | SETTLE_CYCLES | 80 (4 us) | least time from a peak to the end of the following reset |
 
+## Model
+
+jinpeak/model.py builds the channel's held amplitude from block runs at the corner, made by the channel_model bench and, with the transistor channel at 10 fC beside them, by the model bench. The amplifier run gives B's step per charge, with the charge lost to the finite loop gain, and B's return rate. The shaper, driven by a step of B through the amplifier's output impedance, gives its peak per volt, its gain, peaking time and peak factor. The peak detector, driven by CR-RC^4 pulses at those amplitudes under the controller's timing, gives the held error and the hold offset, because the channel is read against OUT in reset. The held amplitude is the B step times the shaper's peak per volt, less B's return over the rise of the pulse, less the hold offset and the held error. The noise terms (parallel, series 1/f and series white) are fitted to the channel's input-referred spectrum from 10 kHz to 2 MHz and integrated with the CR-RC^4 weighting, and the output noise outside that band is added as simulated. Each run writes model.json with the parameters and curves that the datasheet's plots read.
+
+The model's own gain, INL and ENC are rows of signoff/jinpeak.toml with the specification's limits, so that a slip in a leaf, which moves the model and the transistors alike, still fails a row. The planted fault of the model (the amplifier's feedback capacitor drawn 3.0 um square in place of 4.28 um) is caught by model_own_gain.
+
 ## Controller verification
 
 The controller is checked by a self-checking Icarus bench under benches/logic/. A reference model, written from the sequence and the parameter table above, predicts PD, RESTORE, GATE, HOLD, RESET, ARM and VALID on every clock, and the bench counts every output that differs from it or is unknown from the first assertion of RST_N on. Its cases cover the reset, the clock gate in OFF, both edges of the WAKE_CYCLES and HOLD_CYCLES clamps, the refresh of an idle track, PEAK low at track entry and at the end of the blanking, a fall while the gate is closed, a fall longer than the 11-bit count, ENABLE falling in every state, and a pulse swept clock by clock across a refresh and across the reset after a hold. `make logic` prints a line per case and `failures = N` at the end, which the logic row judges. A case that fails and is accepted would be listed with its reason in benches/logic/misses.txt, printed, and left out of N; the list is empty.
+
+## Controller implementation
+
+flow/jp_ctrl.sh runs the controller through the kit's stock OpenROAD flow on sky130hd (`make flow`, about 2 minutes). It times the controller at 20 MHz with a 5 % derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock-gate cell is driven straight from the CLK pin, because a buffer ahead of it would toggle in power-down, and the flow stops with an error if any cell is placed between them. jinpeak/routed.py converts the routed netlist, with its power pins, decaps and antenna diodes, into build/jp_ctrl_routed.spice at transistor level, with the kit cells it uses. The power bench runs it on VDDD: the channel with the d_cosim controller gives the VDDA current armed and in power-down, and the routed controller alone, powered down and then waking, gives the VDDD current in a run of 3.5 us. The whole sequence at transistor level takes over an hour in ngspice. The controller's active current is taken in its wake-up state, where its clock and counter run as in TRACK.
 
 ## Layout of the repository
 
@@ -138,11 +153,12 @@ The controller is checked by a self-checking Icarus bench under benches/logic/. 
 | xschem/ | leaf cells jp_csa, jp_ota, jp_bias and jp_pdh_core, with symbols |
 | spice/ | levels above the leaves: jp_shaper, jp_channel, and jp_ctrl_io (the controller under d_cosim with its kit buffers) |
 | rtl/ | the controller jp_ctrl |
+| flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | benches/ | one ngspice deck per bench of the specification's rows, and the controller's Icarus bench with its reference model in benches/logic/ |
-| jinpeak/ | the linearity measurement used by the linearity bench |
+| jinpeak/ | the benches' measurements, the channel model, the logic bench's runner, the flow's report reader, the routed netlist converter and the datasheet's plots |
 | layout/ | the Magic script that draws jp_pdh_core, and the script that pictures it |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | the design review table, the design failures met and the picture of the core's layout |
+| doc/ | the datasheet with its plots, the design review table, the design failures met and the crossed corners |
 
 The leaf schematics were placed from device lists by scratch scripts that are not part of the project. The schematics are the design sources now, and later changes are made in them.
