@@ -169,7 +169,13 @@ The rate limit is the recovery current over the full-scale charge, (I_rec + 50 p
 Controller verification and implementation
 ------------------------------------------
 
-@@LOGIC
+The controller is checked in Icarus Verilog, with the kit's clock-gate cell model, against a reference model of its sequence written from the operation described above. The logic bench compares PD, RESTORE, GATE, HOLD, RESET, ARM and VALID with the model on every clock and fails on any unknown output after the first assertion of RST_N. Its 30 cases cover the reset, the clock gate in OFF, both edges of the WAKE_CYCLES and HOLD_CYCLES clamps, the refresh of an idle track, PEAK low at track entry and at the end of the blanking, a fall while the gate is closed, a fall longer than the controller's 11-bit count, ENABLE falling in every state, and a pulse swept clock by clock across a refresh and across the reset after a hold.
+
+@@LOGICFIG
+
+The controller is synthesised, placed and routed with the kit's stock OpenROAD flow on sky130hd and timed at 20 MHz with a 5 % derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. CLK drives the clock-gate cell directly, with no buffer ahead of it, so that only that cell toggles while the channel is powered down.
+
+@@FLOWTABLE
 
 Layout
 ------
