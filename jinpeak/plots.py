@@ -57,7 +57,7 @@ def model_report(runs, corner="tt_1v80_27C"):
 def finish(figure, axes, caption, path):
     """Label the source run under the plot and write a small PNG."""
     axes.grid(True, alpha=0.3)
-    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 130)), fontsize=6.5, color="0.3")
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 110)), fontsize=6.5, color="0.3")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(path, dpi=DPI)
     print(f"plots: wrote {path}", flush=True)
