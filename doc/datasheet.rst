@@ -126,7 +126,31 @@ A reset follows every hold. It ends no earlier than 4 us after the peak, so CH s
 Characteristics
 ---------------
 
-@@TABLE
+The figures below come from ``.ci/run`` on a clean clone of commit @@COMMIT on 2026-12-23, in which ``signoff run signoff/jinpeak.toml`` ran every bench at the three sign-off corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The source column says what was simulated. "Extracted core" means jp_pdh_core from its extracted layout (capacitance only) with the other blocks as schematics, "schematic" means schematics only, and "model" means jinpeak/model.py with its parameters from block runs at the same corner. Rows with mismatch give the range over 30 fixed-seed samples.
+
+@@CITABLE
+
+The plots below were drawn by ``make plots`` at commit ddc1251 from ``signoff sim`` runs of the linearity, wakeup and channel_model benches at tt, ss and ff, and each picture names its bench and netlist under it. Those runs gave the same figures as the sign-off run above wherever both print one.
+
+.. figure:: held_output.png
+
+   Held amplitude against charge (left) and its deviation from the best straight line (right).
+
+.. figure:: held_error.png
+
+   Held minus shaper peak against charge, under the controller's timing.
+
+.. figure:: shaper_pulse.png
+
+   Shaper output for the eight charges of the linearity bench, from the model's shaper run.
+
+.. figure:: wakeup.png
+
+   OUT after the release of power-down, with its level at the end of each reset, where your ADC reads the baseline. OUT floats in TRACK.
+
+In power-down CLK keeps running, so the clock-gate cell of the controller toggles while every register behind it is still. The power bench splits the power-down current at ff, 1.98 V, 85 C as follows.
+
+@@PDTABLE
 
 Noise
 -----
@@ -180,11 +204,11 @@ The controller is synthesised, placed and routed with the kit's stock OpenROAD f
 Layout
 ------
 
-The peak detect and hold core and its hold capacitor CH are drawn in Magic by layout/jp_pdh_core.tcl from the kit's device generators, with a row of kit standard cells for the core's decode logic. The input pair is split into eight fingers a side, interdigitated ABBA over BAAB with a dummy at each end, and the steering pair and the mirrors are matched the same way. The drawn core is 147.1 x 198.1 um (29,144 um²), passes the kit's DRC and LVS against its schematic in `signoff run signoff/jp_pdh_core.toml`, and is simulated from its extracted netlist in every bench that holds it.
+The peak detect and hold core and its hold capacitor CH are drawn in Magic by layout/jp_pdh_core.tcl from the kit's device generators, with a row of kit standard cells for the core's decode logic. The input pair is split into eight fingers a side, interdigitated ABBA over BAAB with a dummy at each end, and the steering pair and the mirrors are matched the same way. The drawn core is 147.1 x 198.1 um (29,144 um²), passes the kit's DRC and LVS against its schematic in ``signoff run signoff/jp_pdh_core.toml``, and is simulated from its extracted netlist in every bench that holds it.
 
 .. figure:: jp_pdh_core.png
 
-   jp_pdh_core as drawn by layout/jp_pdh_core.tcl, pictured by ``make layout-png``. CH is the large capacitor at the upper left.
+   jp_pdh_core as drawn by layout/jp_pdh_core.tcl at commit ddc1251, pictured by ``make layout-png``. CH is the large capacitor at the upper left.
 
 What is not characterised
 -------------------------

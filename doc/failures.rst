@@ -165,4 +165,4 @@ The logic bench's long_fall case holds PEAK low for 2200 clocks of track. The co
 Power bench run time with the routed controller
 -----------------------------------------------
 
-With the routed controller at transistor level in place of its d_cosim model, the power bench stopped at signoff's 30-minute time-out at tt and at ff. The controller adds 287 kit cells, about 3000 transistors, to the deck, and at the project's reltol of 1e-4 each clock period costs about 200 Newton iterations. A controller-only scratch deck of 0.4 us spent 36 s in the transient with the default solver and 22 s with KLU, and about 3 minutes more in reading the netlist, so the bench's 47 us would take well over an hour even with KLU, which was also tried in the full bench. A bench's `minutes` of 30 did not lengthen the time-out. The power bench keeps the d_cosim controller until the measurement is split into runs that fit the time-out.
+With the routed controller at transistor level in place of its d_cosim model, the power bench stopped at signoff's 30-minute time-out at tt and at ff. The controller adds 287 kit cells, about 3000 transistors, to the deck, and at the project's reltol of 1e-4 each clock period costs about 200 Newton iterations. A controller-only scratch deck of 0.4 us spent 36 s in the transient with the default solver and 22 s with KLU, and about 3 minutes more in reading the netlist, so the bench's 47 us would take well over an hour even with KLU, which was also tried in the full bench. A bench's `minutes` of 30 did not lengthen the time-out. The bench is now split in two runs. The channel with the d_cosim controller gives the VDDA current, armed and powered down, and the routed controller alone at transistor level gives the VDDD current in 3.5 us, powered down from reset and then waking, with KLU. The controller's run takes about 10 minutes, most of it in reading the netlist.

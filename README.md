@@ -53,7 +53,7 @@ Each terminal is wired straight up or down in metal 1 to a metal 2 track in the 
 
 ![Layout of jp_pdh_core](doc/jp_pdh_core.png)
 
-*jp_pdh_core as drawn by layout/jp_pdh_core.tcl at commit 78ae44b, pictured by `make layout-png` from the GDS of the sign-off run below. CH is the large capacitor at the upper left, the delay capacitor is at the lower left, and the input pair is the middle group of the two upper rows.*
+*jp_pdh_core as drawn by layout/jp_pdh_core.tcl at commit ddc1251 (arming mirror output MNA 3.6/8), pictured by `make layout-png`. CH is the large capacitor at the upper left, the delay capacitor is at the lower left, and the input pair is the middle group of the two upper rows.*
 
 A `signoff run signoff/jp_pdh_core.toml` on 2026-12-23, run on the layout of commit 78ae44b outside CI, ended in SIGNOFF PASS. The CI run of commit 2ad807d, whose arming mirror output is narrower (MNA 3.6/8), passed the same checks with core_droop at 0.0071, 0.0134 and 0.0176 mV and the same area. The table is the earlier run:
 
