@@ -126,9 +126,162 @@ A reset follows every hold. It ends no earlier than 4 us after the peak, so CH s
 Characteristics
 ---------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit @@COMMIT on 2026-12-23, in which ``signoff run signoff/jinpeak.toml`` ran every bench at the three sign-off corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The source column says what was simulated. "Extracted core" means jp_pdh_core from its extracted layout (capacitance only) with the other blocks as schematics, "schematic" means schematics only, and "model" means jinpeak/model.py with its parameters from block runs at the same corner. Rows with mismatch give the range over 30 fixed-seed samples.
+The figures below come from ``.ci/run`` on a clean clone of commit 82bc43e on 2026-12-23, in which ``signoff run signoff/jinpeak.toml`` ran every bench at the sign-off corners of its rows: tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The source column says what was simulated. "Extracted core" means jp_pdh_core from its extracted layout (capacitance only) with the other blocks as schematics, "schematic" means schematics only, and "model" means jinpeak/model.py with its parameters from block runs at the same corner. Rows with mismatch give the range over 30 fixed-seed samples.
 
-@@CITABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 11 13 13 17
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - ENC with the 5 pF detector, 1 us peaking (estimate from .noise)
+     - at most 450 e (300 e at tt, stretch)
+     - 294
+     - 285
+     - 367
+     - extracted core, noise bench
+   * - Gain at 10 fC, whole channel with its controller
+     - 23.75 to 26.25 mV/fC at tt, 20 to 30 elsewhere
+     - 25.44
+     - 21.74
+     - 29.30
+     - extracted core, function bench
+   * - INL of the held peak, 0.5 to 20 fC
+     - within +/-1 % of full scale
+     - -0.09 %
+     - -0.15 %
+     - -0.22 %
+     - extracted core, linearity bench
+   * - Held minus shaper peak, 0.5 to 20 fC
+     - 
+     - -5.54 to +1.61 mV
+     - -5.89 to +1.51 mV
+     - -7.06 to +2.26 mV
+     - extracted core, linearity bench
+   * - Held minus shaper peak, 2 and 18 fC, 30 mismatch samples at -20 and 85 C
+     - within +/-10 mV
+     - 
+     - -5.72 to +3.62 mV
+     - 
+     - extracted core, pdh_error bench
+   * - Droop over 10 us of hold, from 0.2, 0.35 and 0.75 V
+     - at most 1 mV
+     - 
+     - 
+     - 0.007 to 0.018 mV
+     - extracted core, droop bench
+   * - Wake-up, PD release to a baseline within 2 mV
+     - at most 50 us (20 us stretch)
+     - 13.94 us
+     - 10.73 us
+     - 13.64 us
+     - extracted core, wakeup bench
+   * - Held 20 fC amplitude 200 us after a long power-down, against a settled channel
+     - within +/-2 %
+     - -0.007 %
+     - -0.035 %
+     - -0.018 %
+     - extracted core, wake_recovery bench
+   * - Power-down current, VDDA and VDDD, reference off
+     - at most 2 uA at ff
+     - 0.20 uA
+     - 
+     - 0.96 uA
+     - extracted core with the routed controller at transistor level, power bench
+   * - Active power, armed, VDDA and VDDD
+     - at most 1.6 mW at tt
+     - 0.85 mW
+     - 
+     - 1.01 mW
+     - extracted core with the routed controller at transistor level, power bench
+   * - Arming threshold over the rms noise at the shaper output, 30 mismatch samples (-20 and 85 C at ss)
+     - at least 5
+     - 
+     - 6.91 to 8.44
+     - 5.21 to 5.72
+     - extracted core, threshold bench
+   * - 0.5 fC peak less the arming threshold, 30 mismatch samples (-20 and 85 C at ss)
+     - at least 2 mV
+     - 
+     - 1.88 to 3.99 mV (missed in one sample at 85 C)
+     - 4.17 to 5.41 mV
+     - extracted core, threshold bench
+   * - Pulses of 2 fC lost to the refresh of an idle track
+     - at most 1 %
+     - 0.7 %
+     - 
+     - 
+     - extracted core, blind bench
+   * - Charge amplifier phase margin
+     - at least 45 deg
+     - 96.7 deg
+     - 98.8 deg
+     - 98.2 deg
+     - schematic, csa_loop bench
+   * - Sallen-Key phase margin, worst loop
+     - at least 45 deg
+     - 82.1 deg
+     - 87.1 deg
+     - 77.0 deg
+     - schematic, shaper_loop bench
+   * - Peak detect and hold phase margin, worst of track and hold
+     - at least 45 deg
+     - 52.4 deg
+     - 49.2 deg
+     - 47.1 deg
+     - extracted core, pdh_loop bench
+   * - Bias start-up, from a supply ramp and from PD release
+     - at most 10 us
+     - 0.08 us
+     - 0.11 us
+     - 0.06 us
+     - schematic, startup bench
+   * - Model gain at 10 fC against the transistor channel
+     - within +/-2 %
+     - -0.06 %
+     - -0.33 %
+     - +0.92 %
+     - model and extracted core, model bench
+   * - Model gain at 10 fC
+     - 20 to 30 mV/fC
+     - 25.59
+     - 21.81
+     - 29.71
+     - model, channel_model bench
+   * - Model INL, 0.5 to 20 fC
+     - within +/-1 %
+     - +0.13 %
+     - +0.24 %
+     - -0.23 %
+     - model, channel_model bench
+   * - Model ENC at 5 pF (estimate)
+     - at most 450 e
+     - 292
+     - 282
+     - 366
+     - model, channel_model bench
+   * - Line width in germanium, worst from 9 to 369 keV
+     - stretch, no limit
+     - 2.15 keV
+     - 2.07 keV
+     - 2.62 keV
+     - model, model bench
+   * - Hold offset, OUT in reset below the shaper baseline
+     - 
+     - 2.69 mV
+     - 2.50 mV
+     - 3.07 mV
+     - extracted core, the model's peak detector run
+   * - Area of the peak detect and hold core with CH
+     - reported
+     - 29,144 um²
+     - 
+     - 
+     - layout
 
 The plots below were drawn by ``make plots`` at commit ddc1251 from ``signoff sim`` runs of the linearity, wakeup and channel_model benches at tt, ss and ff, and each picture names its bench and netlist under it. Those runs gave the same figures as the sign-off run above wherever both print one.
 
@@ -150,7 +303,25 @@ The plots below were drawn by ``make plots`` at commit ddc1251 from ``signoff si
 
 In power-down CLK keeps running, so the clock-gate cell of the controller toggles while every register behind it is still. The power bench splits the power-down current at ff, 1.98 V, 85 C as follows.
 
-@@PDTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part at ff, 1.98 V, 85 C
+     - Current
+     - Budget
+   * - Analog part, VDDA (channel run with the d_cosim controller)
+     - 0.36 uA
+     - 0.4 uA
+   * - Clock-gate cell, CLK at 20 MHz (routed controller at transistor level)
+     - 0.57 uA
+     - 0.7 uA
+   * - Rest of the controller, VDDD
+     - 0.03 uA
+     - 0.8 uA
+   * - Total
+     - 0.96 uA
+     - 2 uA (limit)
 
 Noise
 -----
@@ -182,7 +353,30 @@ Recovery, rate and leakage
 
 A large pulse is followed by a slow recovery. The feedback MOS discharges the feedback capacitor with its own current less the detector leakage, so B returns linearly after a 20 fC pulse, and a second large pulse within that time can take node A below its floor. The held value then comes out low while VALID is high. The channel has no overload flag, so keep the average rate of full-scale pulses below the limit in the table, or treat events within the recovery time of a large one as suspect.
 
-@@RATETABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure (model bench, model from block runs)
+     - tt
+     - ss
+     - ff
+   * - Recovery current after 20 fC, net of the 50 pA leakage
+     - 102 pA
+     - 140 pA
+     - 122 pA
+   * - Recovery of B to within 1 % after 20 fC
+     - 212 us
+     - 156 us
+     - 176 us
+   * - Largest average rate of 20 fC pulses
+     - 5.1 kHz
+     - 7.0 kHz
+     - 6.1 kHz
+   * - Largest detector leakage with node A in its window
+     - 152 pA
+     - 180 pA
+     - 172 pA
 
 The rate limit is the recovery current over the full-scale charge, (I_rec + 50 pA - I_leak) / 20 fC with more leakage. The leakage limit is the lower of the recovery current plus the bench's 50 pA and the first leakage of a sweep at which node A leaves its window (0.83 V to VDDA less 0.4 V).
 
@@ -195,11 +389,26 @@ Controller verification and implementation
 
 The controller is checked in Icarus Verilog, with the kit's clock-gate cell model, against a reference model of its sequence written from the operation described above. The logic bench compares PD, RESTORE, GATE, HOLD, RESET, ARM and VALID with the model on every clock and fails on any unknown output after the first assertion of RST_N. Its 30 cases cover the reset, the clock gate in OFF, both edges of the WAKE_CYCLES and HOLD_CYCLES clamps, the refresh of an idle track, PEAK low at track entry and at the end of the blanking, a fall while the gate is closed, a fall longer than the controller's 11-bit count, ENABLE falling in every state, and a pulse swept clock by clock across a refresh and across the reset after a hold.
 
-@@LOGICFIG
+In the sign-off run above the bench made 2,675,886 checks and found no failure, and no case is listed as an accepted miss. A deliberate slip planted in a copy of the RTL (the blanking test one clock late) gave 724 failures. With the bench's stand-in for the comparator, a pulse is lost when its fall starts from 3 clocks before to 8 clocks after a refresh, which is 0.6 us in every 100 us of idle track, and after a hold a second pulse is caught when it arrives at least 88 clocks (4.4 us) after the gate closed. The analog share of pulses lost to the refresh is the refresh row of the table above.
 
 The controller is synthesised, placed and routed with the kit's stock OpenROAD flow on sky130hd and timed at 20 MHz with a 5 % derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. CLK drives the clock-gate cell directly, with no buffer ahead of it, so that only that cell toggles while the channel is powered down.
 
-@@FLOWTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure (flow bench)
+     - Value
+   * - Cells, taps and fills aside
+     - 293, of which 33 flip-flops and 1 clock-gate cell
+   * - Cell area, die
+     - 2,660 um², on a die of 8,661 um²
+   * - Worst setup slack, slow corner, 5 % derate
+     - 35.47 ns at 20 MHz
+   * - Worst hold slack, fast corner, 5 % derate
+     - 0.095 ns
+   * - Routing and antenna violations
+     - none
 
 Layout
 ------

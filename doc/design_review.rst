@@ -34,7 +34,7 @@ First review
      - With CLK running in OFF, about 24 kit flops draw about 14 uA at ff, 85 C, and under d_cosim the controller draws nothing, so pd_current passes in simulation while the macro fails.
      - high
      - The controller gates its own clock with the kit's clock-gate cell in OFF. The power bench counts VDDA and VDDD.
-     - row pd_current, with the pin buffers only on VDDD until the routed controller exists (listed in signoff/pending).
+     - row pd_current with the routed controller at transistor level on VDDD (0.60 uA of the 0.96 uA at ff, 1.98 V, 85 C), power bench
    * - R5
      - At the cap-low corner the 2 pF CH is 1.78 pF, and 0.2 nA droops it 1.12 mV in 10 us. HOLD_CYCLES of 255 allowed 12.75 us.
      - high
@@ -84,12 +84,12 @@ These cases were found later by reading the plan and the specification, and each
      - After a long power-down V_FB had collapsed, and only the 100 pA replica current restored it, which takes about 200 us. Node A then sagged after RESTORE ended and a 20 fC pulse could reach A's floor at ss.
      - high
      - V_FB is held at VSSA in power-down and its replica is restored within about 1 us of the release, before RESTORE ends.
-     - startup bench, which holds V_FB to a window from an independent .op. Node A and a 20 fC pulse 200 us after wake-up are not checked yet (listed in signoff/pending).
+     - startup bench, which holds V_FB to a window from an independent .op. Node A and a 20 fC pulse 200 us after wake-up are held by the wake_recovery row.
    * - S2
      - A pulse that began during a refresh reset left PEAK low through the blanking, so the controller never saw PEAK high before the fall and lost the pulse, and CH stayed low for the next pulses.
      - high
      - PEAK senses the sink gate and the blanking flushes the synchroniser, so after the blanking any low PEAK is a real conduction and is taken as the fall. This replaces the rule that PEAK must first be high for two clocks, which lost the same pulse when it began just before track.
-     - a scratch Icarus run of a pulse arriving 0.1 us into a refresh (gate closed 140 ns after the end of PEAK). The sweep of arrival times in the logic and function benches is not built yet (listed).
+     - logic bench, cases reset_fall (PEAK low from inside a reset for 1 to 40 clocks) and refresh_sweep (a pulse swept clock by clock across a refresh), row logic; blind bench at tt with the analog channel, row refresh_loss
    * - S3
      - The track phase margin was taken at a leakage-level sink current, where the loop hardly conducts, while a 20 fC pulse drives about 2 uA through the sink.
      - high
@@ -169,4 +169,4 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - With the controller counted, the power-down budget exceeds its row: the clock-gate cell, a buffer on CLK and 31 flops' leakage.
      - medium
      - The budget is 0.4 uA analog, 0.7 uA clock path and 0.8 uA controller, with the clock-gate cell driven straight from CLK.
-     - not covered yet: the routed controller is not in the power bench (listed in signoff/pending)
+     - row pd_current, power bench with the routed controller at transistor level: at ff, 1.98 V, 85 C the analog part draws 0.36 uA, the clock-gate cell 0.57 uA and the rest of the controller 0.03 uA, 0.96 uA in all. The flow stops if any cell is placed between the CLK pin and the clock-gate cell

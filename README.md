@@ -16,7 +16,7 @@ The [datasheet](doc/datasheet.rst) is the user guide: pins, operation and timing
 
 ## Results
 
-The table below is from `.ci/run` on a clean clone of commit 2ad807d on 2026-12-23 (`make check`, whose `signoff run signoff/jinpeak.toml` ended in SIGNOFF OPEN with every miss listed in `signoff/pending`, and `signoff run signoff/jp_pdh_core.toml` in SIGNOFF PASS; 24.7 minutes on 8 cores). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Rows marked "extracted core" simulate jp_pdh_core from its extracted layout (capacitance only) with the other blocks and the controller's pin buffers as schematics. The others hold no part of the core. The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
+The table below is from `.ci/run` on a clean clone of commit 82bc43e on 2026-12-23 with an empty HOME (`make check`, whose `signoff run signoff/jinpeak.toml` ended in SIGNOFF OPEN with its one miss listed in `signoff/pending`, and `signoff run signoff/jp_pdh_core.toml` in SIGNOFF PASS; 36 minutes on 8 cores). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). Rows marked "extracted core" simulate jp_pdh_core from its extracted layout (capacitance only) with the other blocks and the controller's pin buffers as schematics. The others hold no part of the core. "Model" rows come from jinpeak/model.py with its parameters from block runs at the same corner. The noise figures are estimates from .noise, because ngspice's devices are silent in a transient.
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -27,14 +27,23 @@ The table below is from `.ci/run` on a clean clone of commit 2ad807d on 2026-12-
 | droop over 10 us of hold (0.2, 0.35 and 0.75 V) | at most 1 mV | | | 0.007 to 0.018 | extracted core | met |
 | wakeup: power-down release to a baseline within 2 mV, with the controller | at most 50 us | 13.94 | 10.73 | 13.64 | extracted core | met |
 | wakeup_fast (stretch) | at most 20 us | 13.94 | 10.73 | 13.64 | extracted core | met |
-| pd_current: VDDA and VDDD in power-down, reference off | at most 2 uA at ff | | | 0.36 | extracted core | met, without the controller's own cells (listed in `signoff/pending`) |
-| active_power: VDDA and VDDD, armed | at most 1.6 mW at tt | 0.82 | | | extracted core | met |
+| pd_current: VDDA and VDDD in power-down, reference off | at most 2 uA at ff | 0.20 | | 0.96 | extracted core, routed controller at transistor level | met |
+| active_power: VDDA and VDDD, armed | at most 1.6 mW at tt | 0.85 | | 1.01 | extracted core, routed controller at transistor level | met |
 | gain_typical: held peak per charge at 10 fC, with the controller | 23.75 to 26.25 mV/fC at tt | 25.44 | | | extracted core | met |
 | gain: the same at every corner | 20 to 30 mV/fC | 25.44 | 21.74 | 29.30 | extracted core | met |
 | csa_pm: charge amplifier phase margin | at least 45 deg | 96.7 | 98.8 | 98.2 | schematic | met |
-| shaper_pm: worst Sallen-Key loop | at least 45 deg | 82.1 | 87.2 | 77.0 | schematic | met |
+| shaper_pm: worst Sallen-Key loop | at least 45 deg | 82.1 | 87.1 | 77.0 | schematic | met |
 | pdh_pm: worst of track (30 nA to 3 uA, 0.2 to 0.8 V) and hold | at least 45 deg | 52.4 | 49.2 | 47.1 | extracted core | met |
 | startup: bias settling from a supply ramp and from PD release | at most 10 us | 0.08 | 0.11 | 0.06 | schematic | met |
+| model_gain: model against the transistor channel at 10 fC | within +/-2 % | -0.06 | -0.33 | +0.92 | model and extracted core | met |
+| model_own_gain: the model's gain at 10 fC | 20 to 30 mV/fC | 25.59 | 21.81 | 29.71 | model | met |
+| model_own_inl: the model's INL, 0.5 to 20 fC | within +/-1 % | +0.13 | +0.24 | -0.23 | model | met |
+| model_own_enc: the model's ENC at 5 pF (estimate) | at most 450 e | 292 | 282 | 366 | model | met |
+| line_width (stretch): germanium FWHM, worst from 9 to 369 keV | no limit | 2.15 keV | 2.07 keV | 2.62 keV | model | measured |
+| logic: failed checks of the controller's logic bench | 0 | 0 | | | RTL in Icarus | met |
+| flow_setup_slack: routed controller, slow and fast corners, 5 % derate | at least 0 ns | 35.47 | | | routed netlist | met |
+| flow_hold_slack: the same | at least 0 ns | 0.095 | | | routed netlist | met |
+| flow_violations: routing DRC and antenna | 0 | 0 | | | routed netlist | met |
 | threshold_noise: arming threshold over the shaper's rms noise, 30 samples at -20 and 85 C | at least 5 | | 6.91 | | extracted core | met |
 | threshold_noise_ff: the same at ff, 30 samples | at least 5 | | | 5.21 | extracted core | met |
 | threshold_margin: 0.5 fC peak less the arming threshold, 30 samples at -20 and 85 C | at least 2 mV | | 1.88 to 3.99 | | extracted core | missed in one sample at 85 C (listed in `signoff/pending`) |
@@ -43,7 +52,9 @@ The table below is from `.ci/run` on a clean clone of commit 2ad807d on 2026-12-
 | wake_recovery: held 20 fC amplitude 200 us after a long power-down | within +/-2 % | -0.007 | -0.035 | -0.018 | extracted core | met |
 | core_area (stretch, reported) | no limit | 29,144 um² | | | layout | measured |
 
-The planted fault of the channel (the second Sallen-Key stage's divider on its input) was caught by gain_typical, and the core's layout fault by LVS. The model, the controller's logic bench and its flow are not built yet, so model_gain, line_width, logic and the three flow rows were not measured.
+pd_current and active_power add the VDDA current of the channel, run with the d_cosim controller, to the VDDD current of the routed controller at transistor level in a run of its own (see "Controller implementation"). The tt column of these two rows is printed by the bench and not bound.
+
+The planted faults were all caught: the second Sallen-Key stage's divider on its input by gain_typical (20.34 mV/fC at tt), the blanking test one clock late in the controller by logic (724 failures), the amplifier's feedback capacitor drawn 3.0 um square by model_own_gain (38.3 to 53.8 mV/fC), and the core's layout fault by LVS.
 
 ### Peak detect and hold core layout
 
@@ -79,7 +90,7 @@ In signoff/jinpeak.toml the core has its layout key, so every bench that holds i
 
 The layout raises the arming threshold most at ss and 85 C, by about 0.9 mV (8.94 mV extracted against 8.02 mV on the schematic, nominal runs). Most of the rise comes from the wiring load on the amplifier output O and on the comparator node X. The threshold rows of the threshold bench judge it against the noise and the 0.5 fC peak.
 
-The rows of the model, the controller's logic bench and its flow are not built yet. They, and every other part of the specification not built yet, are listed in `signoff/pending`. The crossed corners run so far are in doc/crossings.rst.
+What is still open is listed in `signoff/pending`. The crossed corners run so far are in doc/crossings.rst.
 
 ## Commands
 
