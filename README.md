@@ -94,7 +94,7 @@ What is still open is listed in `signoff/pending`. The crossed corners run so fa
 
 ## Commands
 
-You need the tools on this machine's PATH (ngspice, xschem, Icarus Verilog, Magic), the sky130A kit under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command. The layout picture also needs a Python with KLayout's module, named by `PYTHON_EXE`.
+You need the tools on this machine's PATH (ngspice, xschem, Icarus Verilog, Magic, Yosys, OpenROAD and KLayout), the kit's OpenROAD flow under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with pytest (and matplotlib for `make plots`, which installs it), and `signoff`, the project's sign-off command. The layout picture also needs a Python with KLayout's module, named by `PYTHON_EXE`.
 
 ```
 make              # netlists the leaf cells, compiles the controller and runs the function bench at typical
@@ -104,7 +104,7 @@ make plots        # reruns the linearity, wakeup and channel_model benches at tt
 make spectrum     # records a long spectrum with the model at CORNER into build/spectrum/ (about 4 minutes, not in CI)
 make layout       # draws the peak detect and hold core into build/layout/ with Magic
 make layout-png   # redraws doc/jp_pdh_core.png from that layout with KLayout
-make check        # the layout, the unit tests, then `signoff run` on every configuration in signoff/, as CI does
+make check        # the layout, the controller's flow, the unit tests, then `signoff run` on every configuration in signoff/, as CI does
 ```
 
 `make` prints the function bench's figures, among them the held output after 10 fC (`held`, in V), the baseline it is measured from (`base`) and the gain (`gain_mv_fc`). `make CORNER=ss_1v62_m20C` runs it at another corner. The bench's own log, with a line for each check it made, is under `build/signoff/jinpeak.sim.function/`.
