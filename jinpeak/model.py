@@ -8,6 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from jinpeak.measure import best_line, inl_pct, read_log
+from jinpeak.runlog import one_figure, read_figures
 from jinpeak.sweep import run_one
 
 CHARGES_FC = [0.5, 1, 2, 4, 8, 12, 16, 20]
@@ -27,23 +28,6 @@ SIGMA_TO_FWHM = 2.0 * math.sqrt(2.0 * math.log(2.0))
 
 
 # Reading block results
-
-def read_figures(lines):
-    """The 'name = value' figures of a run, each name with every value it printed."""
-    figures = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 3 and fields[1] == "=":
-            figures.setdefault(fields[0], []).append(float(fields[2]))
-    return figures
-
-
-def one_figure(figures, name):
-    values = figures.get(name, [])
-    if len(values) != 1 or not math.isfinite(values[0]):
-        raise ValueError(f"expected one finite {name}, got {values}")
-    return values[0]
-
 
 def read_points(lines, key, columns, count):
     """The 'key v1 v2 ...' lines of a run, as tuples; a garbled line or a wrong count fails."""

@@ -1,30 +1,19 @@
 """Macro supply current from the channel's and the routed controller's runs"""
 
-import math
 import sys
+
+from jinpeak.runlog import one_figure
+from jinpeak.runlog import read_figures as read_log
 
 CHANNEL = ("vdda_active_ua", "vdda_down_ua", "supply_v")
 CONTROLLER = ("vddd_active_ua", "vddd_down_ua", "clock_gate_down_ua")
 
 
 def read_figures(path):
-    """The 'name = value' figures of a log; a name printed twice or a value that is not finite fails."""
-    figures = {}
+    """The one value of each figure that the totals need; a missing, repeated or garbled one fails."""
     with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) != 3 or fields[1] != "=":
-                continue
-            value = float(fields[2])
-            if not math.isfinite(value):
-                raise ValueError(f"{path}: {fields[0]} is not finite")
-            if fields[0] in figures:
-                raise ValueError(f"{path}: {fields[0]} printed twice")
-            figures[fields[0]] = value
-    missing = [name for name in CHANNEL + CONTROLLER if name not in figures]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return figures
+        figures = read_log(handle)
+    return {name: one_figure(figures, name) for name in CHANNEL + CONTROLLER}
 
 
 def totals(figures):

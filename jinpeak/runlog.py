@@ -1,8 +1,27 @@
 """Run-log checks shared by the benches"""
 
+import math
 import sys
 
 FALLBACK = "Transient op started"
+
+
+def read_figures(lines):
+    """The 'name = value' figures of a log, each name with every value it printed."""
+    figures = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            figures.setdefault(fields[0], []).append(float(fields[2]))
+    return figures
+
+
+def one_figure(figures, name):
+    """The single finite value printed under name; none, two or a non-finite one fails."""
+    values = figures.get(name, [])
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise ValueError(f"expected one finite {name}, got {values}")
+    return values[0]
 
 
 def check_operating_points(path):

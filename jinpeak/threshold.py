@@ -2,16 +2,13 @@
 
 import sys
 
+from jinpeak import runlog
+
 
 def read_figures(path):
     """Collect the 'name = value' figures of a log, each name with all its values."""
-    figures = {}
     with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 3 and fields[1] == "=":
-                figures.setdefault(fields[0], []).append(float(fields[2]))
-    return figures
+        return runlog.read_figures(handle)
 
 
 def bounds(thresholds_mv, noise_mv, peak_mv):
