@@ -1,6 +1,7 @@
 Jinpeak channel noise to the shaper output
 
 .include $ROOT/spice/jp_shaper.spice
+.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 
 * Supplies and reference
@@ -30,10 +31,15 @@ set num_threads=1
 * More Newton iterations let the channel converge without gmin stepping, which
 * fails here and would leave a transient operating point.
 option itl1=1000
-noise v(xch.shaped) iq dec 20 100 200Meg
+noise v(xch.shaped) iq dec 20 100 200Meg 400
 let noise_uv = onoise_total*1e6
 echo "noise: $&noise_uv uV rms at the shaper output"
 set noise_uv = $&noise_uv
+
+* Each device's share for the noise budget, read by the bench's script
+setplot noise2
+print all > noise2.txt
+setplot noise1
 
 * Operating point: V_BL and the shaper output at the baseline
 op

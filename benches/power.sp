@@ -1,6 +1,7 @@
 Jinpeak analog supply current, armed and in power-down
 
 .include $ROOT/spice/jp_shaper.spice
+.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 .include $ROOT/spice/jp_ctrl_io.spice
 .model jp_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/jp_ctrl.vvp"]

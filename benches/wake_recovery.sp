@@ -1,6 +1,7 @@
 wake_recovery: a 20 fC pulse 200 us after a long power-down
 
 .include $ROOT/spice/jp_shaper.spice
+.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 
 * Supplies and references

@@ -1,6 +1,7 @@
 Jinpeak wake-up from power-down
 
 .include $ROOT/spice/jp_shaper.spice
+.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 .include $ROOT/spice/jp_ctrl_io.spice
 
@@ -34,7 +35,7 @@ xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo l
 
 * Long power-down: IN a junction drop above VDDA, V_FB collapsed, PD high
 * PD is set too, because the controller's outputs are low in the operating point.
-.ic v(in)={vdd+0.5} v(xch.v_fb)=0 v(pd)={vdd}
+.ic v(in)={vdd+0.5} v(xch.xfront.v_fb)=0 v(pd)={vdd}
 
 .control
 set num_threads=1

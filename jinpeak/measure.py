@@ -75,8 +75,10 @@ def main(argv):
         points = read_points(argv[1])
     elif len(argv) == 3 and argv[1] == "--log":
         points = read_log(argv[2])
+    elif len(argv) == 5 and argv[1] == "--log" and argv[3] == "--key":
+        points = read_log(argv[2], key=argv[4])
     else:
-        print("usage: python3 -m jinpeak.measure POINTS_FILE | --log RUN_LOG", file=sys.stderr)
+        print("usage: python3 -m jinpeak.measure POINTS_FILE | --log RUN_LOG [--key KEY]", file=sys.stderr)
         return 2
     charges = [q for q, _ in points]
     held = [v for _, v in points]

@@ -2,7 +2,7 @@
 
 import pytest
 
-from jinpeak.measure import best_line, inl_pct, read_points
+from jinpeak.measure import best_line, inl_pct, main, read_log, read_points
 
 CHARGES = [0.5, 1, 2, 4, 8, 12, 16, 20]
 
@@ -97,3 +97,12 @@ def test_log_missing_point_fails(tmp_path):
     path.write_text("\n".join(f"held_point {q} {25 * q}" for q in CHARGES[:-1]))
     with pytest.raises(ValueError):
         read_log(path)
+
+
+def test_log_points_under_another_key(tmp_path):
+    path = tmp_path / "run.log"
+    charges = [0.5, 1, 2, 4, 8, 12, 16, 20]
+    path.write_text("".join(f"shaper_point {q} {25.0 * q}\n" for q in charges) + "held_point 1 2\n")
+    assert read_log(path, key="shaper_point") == [(q, 25.0 * q) for q in charges]
+    with pytest.raises(ValueError):
+        main(["measure", "--log", str(path), "--key", "held_point"])

@@ -1,6 +1,7 @@
 Jinpeak model: noise spectrum of the channel at the shaper output
 
 .include $ROOT/spice/jp_shaper.spice
+.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 
 * Supplies and reference
