@@ -6,10 +6,10 @@
 * Values include the resistors' parasitic capacitance and the OTA's finite
 * bandwidth, fitted in ac at tt. OTA_OUT and OUT are separate ports only so
 * that a testbench can break the loop between them; jp_shaper ties them.
-.subckt jp_shaper_sk1 VDDA VSSA IN OTA_OUT OUT V_BL PD IB
-xcd cr IN sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1
-xrd cr V_BL VSSA sky130_fd_pr__res_high_po W=0.69 L=175.55 mult=1 m=1
-xr1 cr mid VSSA sky130_fd_pr__res_high_po W=0.69 L=269.98 mult=1 m=1
+.subckt jp_shaper_sk1 VDDA VSSA IN CR OTA_OUT OUT REF PD IB
+xcd CR IN sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1
+xrd CR REF VSSA sky130_fd_pr__res_high_po W=0.69 L=175.55 mult=1 m=1
+xr1 CR mid VSSA sky130_fd_pr__res_high_po W=0.69 L=269.98 mult=1 m=1
 xr2 mid inp VSSA sky130_fd_pr__res_high_po W=0.69 L=104.89 mult=1 m=1
 xc1 mid OUT sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1 m=1
 xc2 inp VSSA sky130_fd_pr__cap_mim_m3_1 W=45.26 L=45.26 MF=1 m=1
@@ -17,25 +17,94 @@ xota VDDA VSSA inp inn OTA_OUT PD IB jp_ota
 
 * gain divider, K1 = 2.45
 xrf OUT inn VSSA sky130_fd_pr__res_high_po W=0.69 L=121.85 mult=1 m=1
-xrg inn V_BL VSSA sky130_fd_pr__res_high_po W=0.69 L=83.69 mult=1 m=1
+xrg inn REF VSSA sky130_fd_pr__res_high_po W=0.69 L=83.69 mult=1 m=1
 .ends jp_shaper_sk1
 
 * SK2 with R1 = R2 and C1/C2 = 0.452
-* K2 sits at 2.34 rather than 2.45 to cancel the Q rise from the OTA's phase
+* K2 sits at 2.38 rather than 2.45 to cancel the Q rise from the OTA's phase
 * lag, so the pole pair stays double at 1/250 ns.
-.subckt jp_shaper_sk2 VDDA VSSA IN OTA_OUT OUT V_BL PD IB
+.subckt jp_shaper_sk2 VDDA VSSA IN OTA_OUT OUT REF PD IB
 xr1 IN mid VSSA sky130_fd_pr__res_high_po W=0.69 L=298.19 mult=1 m=1
 xr2 mid inp VSSA sky130_fd_pr__res_high_po W=0.69 L=298.19 mult=1 m=1
 xc1 mid OUT sky130_fd_pr__cap_mim_m3_1 W=23.62 L=23.62 MF=1 m=1
 xc2 inp VSSA sky130_fd_pr__cap_mim_m3_1 W=35.21 L=35.21 MF=1 m=1
 xota VDDA VSSA inp inn OTA_OUT PD IB jp_ota
 
-* gain divider, K2 = 2.34
-xrf OUT inn VSSA sky130_fd_pr__res_high_po W=0.69 L=112.57 mult=1 m=1
-xrg inn V_BL VSSA sky130_fd_pr__res_high_po W=0.69 L=83.69 mult=1 m=1
+* gain divider, K2 = 2.38
+xrf OUT inn VSSA sky130_fd_pr__res_high_po W=0.69 L=115.3 mult=1 m=1
+xrg inn REF VSSA sky130_fd_pr__res_high_po W=0.69 L=83.69 mult=1 m=1
 .ends jp_shaper_sk2
 
-.subckt jp_shaper VDDA VSSA IN OUT V_BL PD IB1 IB2
-xsk1 VDDA VSSA IN sk1_out sk1_out V_BL PD IB1 jp_shaper_sk1
-xsk2 VDDA VSSA sk1_out OUT OUT V_BL PD IB2 jp_shaper_sk2
+* Baseline holder
+* A preamplifier with resistor loads drives a slow OTA that integrates the
+* output's error against V_BL on CH. A follower copies CH onto REF, the far
+* end of R_D and of both gain dividers. The OTA's tail is IB_HOLD divided by
+* 19, about 0.1 nA in operation and 5 nA while RESTORE is high.
+.subckt jp_shaper_holder VDDA VSSA SENSE V_BL REF PD IB IB_HOLD
+* power-down inverter
+xpi pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xni pdb PD VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+
+* V_BL and output filters, corners near 80 kHz
+xrbl V_BL blf VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
+xcbl blf VSSA sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
+xrs SENSE sns VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
+
+* preamplifier, gain near 15, tail 0.8 uA from the follower's bias
+xmp1t ptail IB VDDA VDDA sky130_fd_pr__pfet_01v8 L=10 W=6.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0.0453125 nrs=0.0453125 sa=0 sb=0 sd=0 mult=1 m=1
+xmp1a gm blf ptail VDDA sky130_fd_pr__pfet_01v8_lvt L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xmp1b gp sns ptail VDDA sky130_fd_pr__pfet_01v8_lvt L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xrla gm VSSA VSSA sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
+xrlb gp VSSA VSSA sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
+
+* clamp of the preamplifier's swing
+* A pulse would swing the OTA's tail by 0.6 V, and the charge of that node
+* reached CH through the mirror, 0.3 mV a pulse.
+xdca gm gm gp VSSA sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xdcb gp gp gm VSSA sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* integrating OTA
+xmd IB_HOLD IB_HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xmt tail IB_HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xm2a na gp tail VSSA sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xm2b ch gm tail VSSA sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xm2la na na VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xm2lb ch na VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* CH, 15 pF
+xch ch VSSA sky130_fd_pr__cap_mim_m3_1 W=86.6 L=86.6 MF=1 m=1
+
+* follower onto REF
+xbuf VDDA VSSA ch REF REF PD IB jp_ota
+
+* precharge of CH to V_BL while PD is high and for about 2 us after it falls
+xrpd PD pdd VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
+xcpd pdd VSSA sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
+xpid pddb pdd VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xnid pddb pdd VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xtgn1 ch pdd tgn V_BL sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xtgn2 tgn pdd V_BL VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xtgp1 ch pddb tgp VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xtgp2 tgp pddb V_BL VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+
+* power-down: the tail gate to VSSA, the mirror gate to VDDA
+* Every switch on a node of the sub-nA stage is a stack of two long devices,
+* because one short switch leaks about 0.3 nA at ff and 85 C.
+xpdt1 IB_HOLD PD pdt VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpdt2 pdt PD VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpdm1 na pdb pdm VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpdm2 pdm pdb VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+.ends jp_shaper_holder
+
+* PZ carries the reset copy's current into the CR node beside C_D
+.subckt jp_shaper VDDA VSSA IN PZ OUT V_BL PD IB1 IB2 IB3 IB_HOLD
+xsk1 VDDA VSSA IN PZ sk1_out sk1_out ref PD IB1 jp_shaper_sk1
+xsk2 VDDA VSSA sk1_out sk2_out sk2_out ref PD IB2 jp_shaper_sk2
+
+* output filter, 5 MHz
+* It takes the wideband noise of SK2's OTA and gain divider, which reaches
+* tens of MHz, off the output. It delays the peak by about 40 ns.
+xro sk2_out OUT VSSA sky130_fd_pr__res_high_po W=0.69 L=21 mult=1 m=1
+xco OUT VSSA sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
+xhold VDDA VSSA OUT V_BL ref PD IB3 IB_HOLD jp_shaper_holder
 .ends jp_shaper
