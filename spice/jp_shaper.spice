@@ -41,10 +41,6 @@ xrg inn REF VSSA sky130_fd_pr__res_high_po W=0.69 L=83.69 mult=1 m=1
 * end of R_D and of both gain dividers. The OTA's tail is IB_HOLD divided by
 * 19, about 0.1 nA in operation and 5 nA while RESTORE is high.
 .subckt jp_shaper_holder VDDA VSSA SENSE V_BL REF PD IB IB_HOLD
-* power-down inverter
-xpi pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xni pdb PD VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-
 * V_BL and output filters, corners near 80 kHz
 xrbl V_BL blf VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
 xcbl blf VSSA sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
@@ -87,13 +83,15 @@ xtgn2 tgn pdd V_BL VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1
 xtgp1 ch pddb tgp VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 xtgp2 tgp pddb V_BL VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 
-* power-down: the tail gate to VSSA, the mirror gate to VDDA
+* power-down: the tail gate to VSSA, the mirror gate to VDDA until the
+* precharge ends
 * Every switch on a node of the sub-nA stage is a stack of two long devices,
-* because one short switch leaks about 0.3 nA at ff and 85 C.
+* because one short switch leaks about 0.3 nA at ff and 85 C. The mirror's pull
+* takes the delayed PD, since an inverter of its own leaked 50 nA in power-down.
 xpdt1 IB_HOLD PD pdt VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 xpdt2 pdt PD VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
-xpdm1 na pdb pdm VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
-xpdm2 pdm pdb VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpdm1 na pddb pdm VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpdm2 pdm pddb VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 .ends jp_shaper_holder
 
 * PZ carries the reset copy's current into the CR node beside C_D

@@ -250,26 +250,34 @@ N 40 1300 1700 1300 {}
 C {devices/lab_pin.sym} 40 1300 0 0 {name=l205 lab=VDDA}
 N 40 2300 1700 2300 {}
 C {devices/lab_pin.sym} 40 2300 0 0 {name=l206 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=Mbs L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=Mbs1 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 1370 620 1300 {}
 N 580 1400 540 1400 {}
 C {devices/lab_pin.sym} 540 1400 0 0 {name=l207 lab=PD}
 N 620 1400 680 1400 {}
 C {devices/lab_pin.sym} 680 1400 0 1 {name=l208 lab=VDDA}
-T {PD: opens the divider, so it draws
-no current in power-down. W=4 keeps
-its drop under 0.5 % of the divider} 700 1428 0 0 0.2 0.2 {}
-N 620 1430 620 1570 {}
-C {sky130_fd_pr/res_high_po.sym} 620 1600 0 0 {name=Rbt W=0.35 L=184 model=res_high_po spiceprefix=X mult=1}
+N 620 1430 620 1470 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=Mbs2 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 580 1500 540 1500 {}
+C {devices/lab_pin.sym} 540 1500 0 0 {name=l209 lab=PD}
+N 620 1500 680 1500 {}
+C {devices/lab_pin.sym} 680 1500 0 1 {name=l210 lab=VDDA}
+T {PD: opens the divider. Two in series
+with L=0.5, because one short switch
+leaks 0.15 uA at ff, 85 C and 1.98 V.
+Together about 3 kOhm in operation} 700 1400 0 0 0.2 0.2 {}
+N 620 1530 620 1570 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1600 0 0 {name=Rbt W=0.35 L=181 model=res_high_po spiceprefix=X mult=1}
 N 600 1600 560 1600 {}
-C {devices/lab_pin.sym} 560 1600 0 0 {name=l209 lab=VSSA}
-T {about 184 kOhm} 660 1590 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 1600 0 0 {name=l211 lab=VSSA}
+T {about 181 kOhm, which with the
+switches makes 184 kOhm} 660 1590 0 0 0.2 0.2 {}
 N 620 1630 620 1870 {}
 N 620 1750 1200 1750 {}
 C {devices/opin.sym} 1200 1750 0 0 {name=p10 lab=V_BL}
 C {sky130_fd_pr/res_high_po.sym} 620 1900 0 0 {name=Rbb W=0.35 L=176 model=res_high_po spiceprefix=X mult=1}
 N 600 1900 560 1900 {}
-C {devices/lab_pin.sym} 560 1900 0 0 {name=l210 lab=VSSA}
+C {devices/lab_pin.sym} 560 1900 0 0 {name=l212 lab=VSSA}
 N 620 1930 620 2300 {}
 T {about 176 kOhm, the same kind and width
 as Rbt, so V_BL = 0.49 VDDA at every
@@ -278,39 +286,39 @@ About 5 uA at 1.8 V. The shaper filters
 V_BL and its holder follows it below 100 Hz} 660 1890 0 0 0.2 0.2 {}
 T {Holder tail current IB_HOLD} 40 2510 0 0 0.4 0.4 {}
 N 40 2600 1700 2600 {}
-C {devices/lab_pin.sym} 40 2600 0 0 {name=l211 lab=VDDA}
+C {devices/lab_pin.sym} 40 2600 0 0 {name=l213 lab=VDDA}
 N 40 3700 1700 3700 {}
-C {devices/lab_pin.sym} 40 3700 0 0 {name=l212 lab=VSSA}
+C {devices/lab_pin.sym} 40 3700 0 0 {name=l214 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 60 2700 0 0 {name=Mvp1pd L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 80 2670 80 2600 {}
 N 40 2700 10 2700 {}
-C {devices/lab_pin.sym} 10 2700 0 0 {name=l213 lab=PDB}
+C {devices/lab_pin.sym} 10 2700 0 0 {name=l215 lab=PDB}
 N 80 2700 120 2700 {}
-C {devices/lab_pin.sym} 120 2700 0 1 {name=l214 lab=VDDA}
+C {devices/lab_pin.sym} 120 2700 0 1 {name=l216 lab=VDDA}
 N 80 2730 80 2820 {}
 N 80 2820 380 2820 {}
 T {PD: VP1 to VDDA} 90 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 1 {name=Mf2 L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 380 2670 380 2600 {}
 N 380 2700 340 2700 {}
-C {devices/lab_pin.sym} 340 2700 0 0 {name=l215 lab=VDDA}
+C {devices/lab_pin.sym} 340 2700 0 0 {name=l217 lab=VDDA}
 N 420 2700 680 2700 {}
 N 440 2700 440 2780 {}
 N 440 2780 380 2780 {}
 N 380 2730 380 3470 {}
-C {devices/lab_wire.sym} 560 2700 0 0 {name=l216 lab=VP1}
+C {devices/lab_wire.sym} 560 2700 0 0 {name=l218 lab=VP1}
 T {diode of the chain} 240 2620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 3500 0 0 {name=Mf1 L=17 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 380 3530 380 3700 {}
 N 340 3500 310 3500 {}
-C {devices/lab_pin.sym} 310 3500 0 0 {name=l217 lab=IREF}
+C {devices/lab_pin.sym} 310 3500 0 0 {name=l219 lab=IREF}
 N 380 3500 420 3500 {}
-C {devices/lab_pin.sym} 420 3500 0 1 {name=l218 lab=VSSA}
+C {devices/lab_pin.sym} 420 3500 0 1 {name=l220 lab=VSSA}
 T {about 60 nA into the chain} 450 3520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 2700 0 0 {name=Mh1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 720 2670 720 2600 {}
 N 720 2700 760 2700 {}
-C {devices/lab_pin.sym} 760 2700 0 1 {name=l219 lab=VDDA}
+C {devices/lab_pin.sym} 760 2700 0 1 {name=l221 lab=VDDA}
 N 720 2730 720 3300 {}
 N 720 3300 1800 3300 {}
 C {devices/opin.sym} 1800 3300 0 0 {name=p13 lab=IB_HOLD}
@@ -320,9 +328,9 @@ for the slow tail of the holder} 740 2780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 2700 0 0 {name=Mh2 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1180 2670 1180 2600 {}
 N 1140 2700 1100 2700 {}
-C {devices/lab_pin.sym} 1100 2700 0 0 {name=l220 lab=VP}
+C {devices/lab_pin.sym} 1100 2700 0 0 {name=l222 lab=VP}
 N 1180 2700 1220 2700 {}
-C {devices/lab_pin.sym} 1220 2700 0 1 {name=l221 lab=VDDA}
+C {devices/lab_pin.sym} 1220 2700 0 1 {name=l223 lab=VDDA}
 T {W=0.42 L=8, 1/76 of the self-
 biased loop: about 100 nA, which
 keeps the fast loop near 12 kHz,
@@ -330,15 +338,15 @@ where it still has 50 deg} 1240 2640 0 0 0.2 0.2 {}
 N 1180 2730 1180 2820 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 2850 0 0 {name=Mh3 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1140 2850 1100 2850 {}
-C {devices/lab_pin.sym} 1100 2850 0 0 {name=l222 lab=RSTB}
+C {devices/lab_pin.sym} 1100 2850 0 0 {name=l224 lab=RSTB}
 N 1180 2850 1220 2850 {}
-C {devices/lab_pin.sym} 1220 2850 0 1 {name=l223 lab=VDDA}
+C {devices/lab_pin.sym} 1220 2850 0 1 {name=l225 lab=VDDA}
 N 1180 2880 1180 2970 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 3000 0 0 {name=Mh4 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1140 3000 1100 3000 {}
-C {devices/lab_pin.sym} 1100 3000 0 0 {name=l224 lab=RSTB}
+C {devices/lab_pin.sym} 1100 3000 0 0 {name=l226 lab=RSTB}
 N 1180 3000 1220 3000 {}
-C {devices/lab_pin.sym} 1220 3000 0 1 {name=l225 lab=VDDA}
+C {devices/lab_pin.sym} 1220 3000 0 1 {name=l227 lab=VDDA}
 N 1180 3030 1180 3300 {}
 T {two long switches in series: RESTORE
 high adds 100 nA, so the holder settles
@@ -347,17 +355,17 @@ leaks far below 2 nA at ff and 85 C} 1240 2880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2750 0 0 {name=Mrp L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1520 2720 1520 2600 {}
 N 1480 2750 1440 2750 {}
-C {devices/lab_pin.sym} 1440 2750 0 0 {name=l226 lab=RESTORE}
+C {devices/lab_pin.sym} 1440 2750 0 0 {name=l228 lab=RESTORE}
 N 1520 2750 1560 2750 {}
-C {devices/lab_pin.sym} 1560 2750 0 1 {name=l227 lab=VDDA}
+C {devices/lab_pin.sym} 1560 2750 0 1 {name=l229 lab=VDDA}
 N 1520 2780 1520 2870 {}
-C {devices/lab_wire.sym} 1520 2820 0 1 {name=l228 lab=RSTB}
+C {devices/lab_wire.sym} 1520 2820 0 1 {name=l230 lab=RSTB}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2900 0 0 {name=Mrn L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1480 2900 1440 2900 {}
-C {devices/lab_pin.sym} 1440 2900 0 0 {name=l229 lab=RESTORE}
+C {devices/lab_pin.sym} 1440 2900 0 0 {name=l231 lab=RESTORE}
 N 1520 2930 1520 3200 {}
 N 1520 3200 1600 3200 {}
 N 1600 3200 1600 3700 {}
 N 1520 2900 1560 2900 {}
-C {devices/lab_pin.sym} 1560 2900 0 1 {name=l230 lab=VSSA}
+C {devices/lab_pin.sym} 1560 2900 0 1 {name=l232 lab=VSSA}
 T {RESTORE inverter} 1580 2780 0 0 0.2 0.2 {}
