@@ -8,10 +8,12 @@ rrestore restore 0 10k
 rpol pol 0 10k
 
 * bias block with its unused outputs returned to the supply
-xbias vdda 0 iref pd restore ib_csa ib_ota1 ib_ota2 ib_pdh vbl vfb jp_bias
+xbias vdda 0 iref pd restore ib_csa ib_ota1 ib_ota2 ib_ota3 ib_pdh ib_hold vbl jp_bias
 vota1 vdda ib_ota1 0
 vota2 vdda ib_ota2 0
+vota3 vdda ib_ota3 0
 vpdh vdda ib_pdh 0
+vhold vdda ib_hold 0
 
 * amplifier and detector
 xdut vdda 0 in b pz restore pd pol ib_csa jp_csa

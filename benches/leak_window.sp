@@ -1,0 +1,72 @@
+Jinpeak charge amplifier: node A against its window under leakage, in each polarity
+
+.include $ROOT/spice/jp_shaper.spice
+.include $ROOT/spice/jp_frontend.spice
+
+* Supplies, reference and controls
+vdda vdda 0 {vdd}
+iref vdda iref 10u
+vlo lo 0 0
+vpol pol 0 0
+
+* Detector with a leakage that the runs below set, and 20 fC for the swing of A
+cdet in 0 5p
+ileak 0 in dc 50p
+iq 0 in pulse(0 {20f/50n} 1u 1n 1n 49n 1)
+
+xfront vdda 0 in iref shaped v_bl lo lo pol ib_pdh jp_frontend
+vpdh vdda ib_pdh 0
+cpdh shaped 0 50f
+
+.control
+set num_threads=1
+option itl1=1000
+save v(vdda) v(xfront.xcsa.a) v(xfront.xcsa.x) v(xfront.xcsa.y)
+
+* Swing of A at 20 fC, from the operating point at 50 pA
+tran 5n 3u
+let a_base = -1
+let a_low = -1
+meas tran a_base find v(xfront.xcsa.a) at=0.95u
+meas tran a_low min v(xfront.xcsa.a) from=1u to=3u
+if (a_base < 0) | (a_low < 0) | (a_base - a_low < 0.2)
+  echo "leak_window: no swing of A at 20 fC"
+  quit 1
+end
+let swing = a_base - a_low
+set swing = $&swing
+let supply = v(vdda)[0]
+set supply = $&supply
+echo "leak_window: A swings $&swing V at 20 fC"
+
+* The window: the input cascode keeps 0.15 V above its source X and the load cascode
+* 0.2 V below its source Y, with room for the 20 fC swing on the side that it goes to
+set worst = 1e3
+foreach pol 0 1
+  let pol_v = $pol*$supply
+  alter vpol dc = $&pol_v
+  foreach leak 0 50p 1n
+    if $pol = 0
+      alter ileak dc = $leak
+    else
+      alter ileak dc = -$leak
+    end
+    op
+    let a = v(xfront.xcsa.a)
+    let low = v(xfront.xcsa.x) + 0.15
+    let high = v(xfront.xcsa.y) - 0.2
+    if $pol = 0
+      let distance = min(a - $swing - low, high - a)*1000
+    else
+      let distance = min(a - low, high - a - $swing)*1000
+    end
+    echo "leak_window: POL $pol, leakage $leak, A $&a V, window $&low to $&high V, $&distance mV inside"
+    if $&distance < $worst
+      set worst = $&distance
+    end
+    destroy
+  end
+end
+echo "window_mv = $worst"
+.endc
+.end
