@@ -35,8 +35,8 @@ cadc out 0 2p
 xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
 + peak pd restore gate hold reset arm valid jp_ctrl_io
 
-* Start from a long power-down: IN a junction drop above VDDA
-.ic v(in)={vdd+0.5}
+* Start from a long power-down: IN held at VSSA by the amplifier's clamp
+.ic v(in)=0
 
 .control
 set num_threads=1

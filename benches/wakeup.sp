@@ -33,9 +33,9 @@ cadc out 0 2p
 xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
 + peak pd restore gate hold reset arm valid jp_ctrl_io
 
-* Long power-down: IN a junction drop above VDDA, V_FB collapsed, PD high
+* Long power-down: IN held at VSSA by the amplifier's clamp, PD high
 * PD is set too, because the controller's outputs are low in the operating point.
-.ic v(in)={vdd+0.5} v(xch.xfront.v_fb)=0 v(pd)={vdd}
+.ic v(in)=0 v(pd)={vdd}
 
 .control
 set num_threads=1
