@@ -51,6 +51,9 @@ xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 * Integrate with gear, as the pdh_error bench does
 .option method=gear
 
+* Solve with KLU, which is faster on the extracted core and safe without a .noise
+.option klu
+
 .control
 set num_threads=1
 save v(inp) v(peak) v(gate) v(arm) v(hold) v(reset)
