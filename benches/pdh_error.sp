@@ -15,15 +15,16 @@ vpd pd 0 0
 cout out 0 2p
 
 * Drive INP with a threshold ramp, then CR-RC4 pulses of 2 fC and 18 fC below the baseline.
-* TRACK opens at 5.5 us, after the first reset. The ramp starts after the arming, PEAK falls on it
-* after the 1.4 us blanking, and it stops at 20 mV, which closes the gate and returns it to the
-* baseline during the hold.
+* TRACK opens at 5.3 us, after the first reset. The ramp starts after the arming, PEAK falls on it
+* after the 1.4 us blanking, and it stops at 14 mV, which closes the gate and returns it to the
+* baseline during the hold. The stop lies above every arming threshold that leaves the 0.5 fC
+* pulse its 2 mV margin.
 .subckt pulse_source out
 .param tau=250n
 bshape shape 0 v = {vbl}
-+ - (time > 6.5u && time < 12.5u ? min({slope}*(time-6.5u), 20m) : 0)
-+ - (time > 17u ? 0.05*pow((time-17u)/{tau},4)*exp(4-(time-17u)/{tau}) : 0)/256
-+ - (time > 24u ? 0.45*pow((time-24u)/{tau},4)*exp(4-(time-24u)/{tau}) : 0)/256
++ - (time > 6.3u && time < 10.8u ? min({slope}*(time-6.3u), 14m) : 0)
++ - (time > 15.3u ? 0.05*pow((time-15.3u)/{tau},4)*exp(4-(time-15.3u)/{tau}) : 0)/256
++ - (time > 22.3u ? 0.45*pow((time-22.3u)/{tau},4)*exp(4-(time-22.3u)/{tau}) : 0)/256
 * Model a Sallen-Key output, inductive up to a few kilohms
 rout shape mid 20
 lout mid out 100u
@@ -36,9 +37,9 @@ xsource inp pulse_source
 * Controller pins: 20 MHz clock, reset, enable, HOLD_CYCLES = 40, WAKE_CYCLES = 0
 vclk clk_src 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 200n 0 202n {vdd})
+vrst rst_src 0 pwl(0 0 50n 0 52n {vdd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 300n 0 302n {vdd})
+ven en_src 0 pwl(0 0 100n 0 102n {vdd})
 ren en_src enable 1k
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -50,14 +51,17 @@ xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 * Integrate with gear, because the trapezoidal rule stalled on a gate edge in one mismatch sample
 .option method=gear
 
+* Solve with KLU, which is faster on the extracted core and safe without a .noise
+.option klu
+
 .control
 set num_threads=1
 save v(inp) v(out) v(peak) v(gate) v(valid)
-tran 10n 26.2u 0 25n
+tran 10n 24.4u 0 25n
 
 * Find the end of the blanking in the first TRACK
 let t_track = -1
-meas tran t_track when v(gate)=0.9 rise=1 from=1u to=6.4u
+meas tran t_track when v(gate)=0.9 rise=1 from=0.5u to=6.2u
 if t_track < 0
   echo "pdh_error: no TRACK after the first reset"
   quit 1
@@ -71,7 +75,7 @@ end
 
 echo "pdh_error: arming threshold from the ramp"
 let t_arm = -1
-meas tran t_arm when v(peak)=0.9 fall=1 from=$&t_blank to=11.5u
+meas tran t_arm when v(peak)=0.9 fall=1 from=$&t_blank to=9.8u
 if t_arm < 0
   echo "pdh_error: PEAK did not fall on the ramp"
   quit 1
@@ -82,8 +86,8 @@ let threshold = 1000*(0.8 - v_arm)
 * Held value at the rise of VALID against the input minimum before the gate closed
 let errors = vector(2)
 let starts = vector(2)
-let starts[0] = 17u
-let starts[1] = 24u
+let starts[0] = 15.3u
+let starts[1] = 22.3u
 let index = 0
 while index < 2
   let t_pulse = starts[index]
