@@ -24,18 +24,19 @@ ib ib 0 dc 10u
 vpd pd 0 0
 cout out 0 2p
 
-* CR-RC4 pulses below the baseline, 15 us apart from 8 us on, after the first TRACK's blanking.
-* Each is held for 10 us, so the droop is read from the same acquisitions.
+* CR-RC4 pulses below the baseline, 13.5 us apart from 7.5 us on. Each starts 1.5 to 2 us into its
+* TRACK, after the 1.4 us blanking, and is held for 10 us, so the droop is read from the same
+* acquisitions.
 .subckt pulse_source out
 bshape shape 0 v = {vbl}
-+ - (time > 8u ? {a1}*pow((time-8u)/{tau}/4,4)*exp(4-(time-8u)/{tau}) : 0)
-+ - (time > 23u ? {a2}*pow((time-23u)/{tau}/4,4)*exp(4-(time-23u)/{tau}) : 0)
-+ - (time > 38u ? {a3}*pow((time-38u)/{tau}/4,4)*exp(4-(time-38u)/{tau}) : 0)
-+ - (time > 53u ? {a4}*pow((time-53u)/{tau}/4,4)*exp(4-(time-53u)/{tau}) : 0)
-+ - (time > 68u ? {a5}*pow((time-68u)/{tau}/4,4)*exp(4-(time-68u)/{tau}) : 0)
-+ - (time > 83u ? {a6}*pow((time-83u)/{tau}/4,4)*exp(4-(time-83u)/{tau}) : 0)
-+ - (time > 98u ? {a7}*pow((time-98u)/{tau}/4,4)*exp(4-(time-98u)/{tau}) : 0)
-+ - (time > 113u ? {a8}*pow((time-113u)/{tau}/4,4)*exp(4-(time-113u)/{tau}) : 0)
++ - (time > 7.5u ? {a1}*pow((time-7.5u)/{tau}/4,4)*exp(4-(time-7.5u)/{tau}) : 0)
++ - (time > 21u ? {a2}*pow((time-21u)/{tau}/4,4)*exp(4-(time-21u)/{tau}) : 0)
++ - (time > 34.5u ? {a3}*pow((time-34.5u)/{tau}/4,4)*exp(4-(time-34.5u)/{tau}) : 0)
++ - (time > 48u ? {a4}*pow((time-48u)/{tau}/4,4)*exp(4-(time-48u)/{tau}) : 0)
++ - (time > 61.5u ? {a5}*pow((time-61.5u)/{tau}/4,4)*exp(4-(time-61.5u)/{tau}) : 0)
++ - (time > 75u ? {a6}*pow((time-75u)/{tau}/4,4)*exp(4-(time-75u)/{tau}) : 0)
++ - (time > 88.5u ? {a7}*pow((time-88.5u)/{tau}/4,4)*exp(4-(time-88.5u)/{tau}) : 0)
++ - (time > 102u ? {a8}*pow((time-102u)/{tau}/4,4)*exp(4-(time-102u)/{tau}) : 0)
 * Model a Sallen-Key output, inductive up to a few kilohms
 rout shape mid 20
 lout mid out 100u
@@ -62,10 +63,13 @@ xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 * Integrate with gear, because the trapezoidal rule stalled on a gate edge in one mismatch sample
 .option method=gear
 
+* Solve with KLU, which is faster on the extracted core and safe without a .noise
+.option klu
+
 .control
 set num_threads=1
 save v(inp) v(out) v(gate) v(reset) v(valid)
-tran 10n 128u 0 25n
+tran 10n 115u 0 25n
 
 * Baseline: OUT at the end of the first reset, as the channel reads it
 let t_base = -1
@@ -84,8 +88,8 @@ echo "hold_offset_mv = $&offset_mv"
 * after VALID to the end of the hold, past the settling that VALID allows
 let index = 0
 while index < 8
-  let t_pulse = 8u + index*15u
-  let t_window = t_pulse + 14u
+  let t_pulse = 7.5u + index*13.5u
+  let t_window = t_pulse + 13u
   let t_gate = -1
   let t_valid = -1
   let t_valid_end = -1
