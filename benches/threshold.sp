@@ -38,13 +38,18 @@ varm arm_l 0 pwl(0 0 1213.4n 0 1214.4n {vdd} 1313.4n {vdd} 1314.4n 0
 vhold hold_l 0 pwl(0 0 15463.4n 0 15464.4n {vdd} 17463.4n {vdd} 17464.4n 0)
 vreset reset_l 0 pwl(0 {vdd} 513.4n {vdd} 514.4n 0
 + 17463.4n 0 17464.4n {vdd} 19463.4n {vdd} 19464.4n 0)
+
+* Controller's input and output buffers, in the order of jp_ctrl_io
+* The unused PD, RESTORE and VALID buffers are kept, so that a mismatch sample draws the same
+* core devices as the bench with the controller.
+xbpeak peak 0 0 vddd vddd peak_in sky130_fd_sc_hd__buf_1
+xbpd 0 0 0 vddd vddd pd_ctrl sky130_fd_sc_hd__buf_2
+xbrestore 0 0 0 vddd vddd restore sky130_fd_sc_hd__buf_2
 xbgate gate_l 0 0 vddd vddd gate sky130_fd_sc_hd__buf_2
-xbarm arm_l 0 0 vddd vddd arm sky130_fd_sc_hd__buf_2
 xbhold hold_l 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
 xbreset reset_l 0 0 vddd vddd reset sky130_fd_sc_hd__buf_2
-
-* PEAK's load, the controller's input buffer
-xbpeak peak 0 0 vddd vddd peak_in sky130_fd_sc_hd__buf_1
+xbarm arm_l 0 0 vddd vddd arm sky130_fd_sc_hd__buf_2
+xbvalid 0 0 0 vddd vddd valid sky130_fd_sc_hd__buf_2
 
 xdut vdda 0 inp out gate hold reset arm peak pd ib jp_pdh_core
 
