@@ -158,7 +158,7 @@ if $failed = 0
 end
 
 * holder loop, slow as in operation and fast as while RESTORE is high
-foreach ihold 2n 100n
+foreach ihold 2n 50n
   alter ihh dc=$ihold
   op
   alter vih acmag=1

@@ -39,7 +39,8 @@ xrg inn REF VSSA sky130_fd_pr__res_high_po W=0.69 L=83.69 mult=1 m=1
 * A preamplifier with resistor loads drives a slow OTA that integrates the
 * output's error against V_BL on CH. A follower copies CH onto REF, the far
 * end of R_D and of both gain dividers. The OTA's tail is IB_HOLD divided by
-* 19, about 0.1 nA in operation and 5 nA while RESTORE is high.
+* 19, about 0.1 nA in operation and 2.7 nA while RESTORE is high, which
+* settles the OTA's own nodes while CH is still held at V_BL.
 .subckt jp_shaper_holder VDDA VSSA SENSE V_BL REF PD IB IB_HOLD
 * V_BL and output filters, corners near 80 kHz
 xrbl V_BL blf VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
@@ -73,25 +74,30 @@ xch ch VSSA sky130_fd_pr__cap_mim_m3_1 W=86.6 L=86.6 MF=1 m=1
 * follower onto REF
 xbuf VDDA VSSA ch REF REF PD IB jp_ota
 
-* precharge of CH to V_BL while PD is high and for about 2 us after it falls
-xrpd PD pdd VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
-xcpd pdd VSSA sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
+* precharge of CH to V_BL while PD is high and for about 11 us after it falls
+* The loop stays open through the restore, because the amplifier's restore
+* sweeps the output, and a loop closed then integrated that sweep onto CH.
+* The switches are low-threshold and driven rail to rail by two inverters,
+* because at mid-supply a switch on the slowly falling RC node opened early.
+xrpd PD pdd VSSA sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
+xcpd pdd VSSA sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
 xpid pddb pdd VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 xnid pddb pdd VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
-xtgn1 ch pdd tgn V_BL sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
-xtgn2 tgn pdd V_BL VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
-xtgp1 ch pddb tgp VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
-xtgp2 tgp pddb V_BL VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpie pdde pddb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xnie pdde pddb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xtgn1 ch pdde tgn VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xtgn2 tgn pdde V_BL VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xtgp1 ch pddb tgp VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xtgp2 tgp pddb V_BL VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 
-* power-down: the tail gate to VSSA, the mirror gate to VDDA until the
-* precharge ends
-* Every switch on a node of the sub-nA stage is a stack of two long devices,
-* because one short switch leaks about 0.3 nA at ff and 85 C. The mirror's pull
-* takes the delayed PD, since an inverter of its own leaked 50 nA in power-down.
+* power-down: the tail gate to VSSA, the mirror gate a threshold below VDDA,
+* near its level in operation, so that it settles within the precharge
+* The tail's pull and the precharge switches are stacks of two devices, because
+* one short switch leaks about 0.3 nA at ff and 85 C. The mirror's pull is
+* far off in operation, with its gate 1.2 V below its source.
 xpdt1 IB_HOLD PD pdt VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 xpdt2 pdt PD VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
-xpdm1 na pddb pdm VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
-xpdm2 pdm pddb VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpdm VDDA PD na VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 .ends jp_shaper_holder
 
 * PZ carries the reset copy's current into the CR node beside C_D

@@ -250,14 +250,14 @@ N 40 1300 1700 1300 {}
 C {devices/lab_pin.sym} 40 1300 0 0 {name=l205 lab=VDDA}
 N 40 2300 1700 2300 {}
 C {devices/lab_pin.sym} 40 2300 0 0 {name=l206 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=Mbs1 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=Mbs1 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 1370 620 1300 {}
 N 580 1400 540 1400 {}
 C {devices/lab_pin.sym} 540 1400 0 0 {name=l207 lab=PD}
 N 620 1400 680 1400 {}
 C {devices/lab_pin.sym} 680 1400 0 1 {name=l208 lab=VDDA}
 N 620 1430 620 1470 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=Mbs2 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=Mbs2 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 580 1500 540 1500 {}
 C {devices/lab_pin.sym} 540 1500 0 0 {name=l209 lab=PD}
 N 620 1500 680 1500 {}
@@ -265,25 +265,26 @@ C {devices/lab_pin.sym} 680 1500 0 1 {name=l210 lab=VDDA}
 T {PD: opens the divider. Two in series
 with L=0.5, because one short switch
 leaks 0.15 uA at ff, 85 C and 1.98 V.
-Together about 3 kOhm in operation} 700 1400 0 0 0.2 0.2 {}
+Together about 1.5 kOhm in operation} 700 1400 0 0 0.2 0.2 {}
 N 620 1530 620 1570 {}
-C {sky130_fd_pr/res_high_po.sym} 620 1600 0 0 {name=Rbt W=0.35 L=181 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 1600 0 0 {name=Rbt W=0.35 L=88.5 model=res_high_po spiceprefix=X mult=1}
 N 600 1600 560 1600 {}
 C {devices/lab_pin.sym} 560 1600 0 0 {name=l211 lab=VSSA}
-T {about 181 kOhm, which with the
-switches makes 184 kOhm} 660 1590 0 0 0.2 0.2 {}
+T {about 88 kOhm, which with the
+switches makes 90 kOhm} 660 1590 0 0 0.2 0.2 {}
 N 620 1630 620 1870 {}
 N 620 1750 1200 1750 {}
 C {devices/opin.sym} 1200 1750 0 0 {name=p10 lab=V_BL}
-C {sky130_fd_pr/res_high_po.sym} 620 1900 0 0 {name=Rbb W=0.35 L=176 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 1900 0 0 {name=Rbb W=0.35 L=88 model=res_high_po spiceprefix=X mult=1}
 N 600 1900 560 1900 {}
 C {devices/lab_pin.sym} 560 1900 0 0 {name=l212 lab=VSSA}
 N 620 1930 620 2300 {}
-T {about 176 kOhm, the same kind and width
+T {about 87 kOhm, the same kind and width
 as Rbt, so V_BL = 0.49 VDDA at every
 corner: 0.79 V at 1.62 V, 0.97 V at 1.98 V.
-About 5 uA at 1.8 V. The shaper filters
-V_BL and its holder follows it below 100 Hz} 660 1890 0 0 0.2 0.2 {}
+About 10 uA at 1.8 V, so that V_BL and
+the holder's precharge settle within 10 us. The shaper filters
+V_BL, and the holder follows it only below\n1 kHz} 660 1890 0 0 0.2 0.2 {}
 T {Holder tail current IB_HOLD} 40 2510 0 0 0.4 0.4 {}
 N 40 2600 1700 2600 {}
 C {devices/lab_pin.sym} 40 2600 0 0 {name=l213 lab=VDDA}
@@ -331,41 +332,47 @@ N 1140 2700 1100 2700 {}
 C {devices/lab_pin.sym} 1100 2700 0 0 {name=l222 lab=VP}
 N 1180 2700 1220 2700 {}
 C {devices/lab_pin.sym} 1220 2700 0 1 {name=l223 lab=VDDA}
-T {W=0.42 L=8, 1/76 of the self-
-biased loop: about 100 nA, which
-keeps the fast loop near 12 kHz,
-where it still has 50 deg} 1240 2640 0 0 0.2 0.2 {}
-N 1180 2730 1180 2820 {}
+T {Mh2 and Mh5, W=0.42 L=8 in series,
+from the self-biased loop: about
+50 nA, which keeps the fast loop
+near 6 kHz with 60 deg or more} 1240 2640 0 0 0.2 0.2 {}
+N 1180 2730 1180 2750 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 2780 0 0 {name=Mh5 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1140 2780 1100 2780 {}
+C {devices/lab_pin.sym} 1100 2780 0 0 {name=l224 lab=VP}
+N 1180 2780 1220 2780 {}
+C {devices/lab_pin.sym} 1220 2780 0 1 {name=l225 lab=VDDA}
+N 1180 2810 1180 2820 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 2850 0 0 {name=Mh3 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1140 2850 1100 2850 {}
-C {devices/lab_pin.sym} 1100 2850 0 0 {name=l224 lab=RSTB}
+C {devices/lab_pin.sym} 1100 2850 0 0 {name=l226 lab=RSTB}
 N 1180 2850 1220 2850 {}
-C {devices/lab_pin.sym} 1220 2850 0 1 {name=l225 lab=VDDA}
+C {devices/lab_pin.sym} 1220 2850 0 1 {name=l227 lab=VDDA}
 N 1180 2880 1180 2970 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 3000 0 0 {name=Mh4 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1140 3000 1100 3000 {}
-C {devices/lab_pin.sym} 1100 3000 0 0 {name=l226 lab=RSTB}
+C {devices/lab_pin.sym} 1100 3000 0 0 {name=l228 lab=RSTB}
 N 1180 3000 1220 3000 {}
-C {devices/lab_pin.sym} 1220 3000 0 1 {name=l227 lab=VDDA}
+C {devices/lab_pin.sym} 1220 3000 0 1 {name=l229 lab=VDDA}
 N 1180 3030 1180 3300 {}
 T {two long switches in series: RESTORE
-high adds 100 nA, so the holder settles
+high adds 50 nA, so the holder settles
 faster after release. Off, the stack
 leaks far below 2 nA at ff and 85 C} 1240 2880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2750 0 0 {name=Mrp L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1520 2720 1520 2600 {}
 N 1480 2750 1440 2750 {}
-C {devices/lab_pin.sym} 1440 2750 0 0 {name=l228 lab=RESTORE}
+C {devices/lab_pin.sym} 1440 2750 0 0 {name=l230 lab=RESTORE}
 N 1520 2750 1560 2750 {}
-C {devices/lab_pin.sym} 1560 2750 0 1 {name=l229 lab=VDDA}
+C {devices/lab_pin.sym} 1560 2750 0 1 {name=l231 lab=VDDA}
 N 1520 2780 1520 2870 {}
-C {devices/lab_wire.sym} 1520 2820 0 1 {name=l230 lab=RSTB}
+C {devices/lab_wire.sym} 1520 2820 0 1 {name=l232 lab=RSTB}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2900 0 0 {name=Mrn L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1480 2900 1440 2900 {}
-C {devices/lab_pin.sym} 1440 2900 0 0 {name=l231 lab=RESTORE}
+C {devices/lab_pin.sym} 1440 2900 0 0 {name=l233 lab=RESTORE}
 N 1520 2930 1520 3200 {}
 N 1520 3200 1600 3200 {}
 N 1600 3200 1600 3700 {}
 N 1520 2900 1560 2900 {}
-C {devices/lab_pin.sym} 1560 2900 0 1 {name=l232 lab=VSSA}
+C {devices/lab_pin.sym} 1560 2900 0 1 {name=l234 lab=VSSA}
 T {RESTORE inverter} 1580 2780 0 0 0.2 0.2 {}
