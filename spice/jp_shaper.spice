@@ -42,12 +42,12 @@ xrg inn REF VSSA sky130_fd_pr__res_high_po W=0.69 L=83.69 mult=1 m=1
 * 19, about 0.1 nA in operation and 2.7 nA while RESTORE is high, which
 * settles the OTA's own nodes while CH is still held at V_BL.
 .subckt jp_shaper_holder VDDA VSSA SENSE V_BL REF PD IB IB_HOLD
-* V_BL and output filters, corners near 80 kHz
+* V_BL and sense filters
 xrbl V_BL blf VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
 xcbl blf VSSA sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
 xrs SENSE sns VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
 
-* preamplifier, gain near 15, tail 0.8 uA from the follower's bias
+* preamplifier, gain near 9, tail 0.8 uA from the follower's bias
 xmp1t ptail IB VDDA VDDA sky130_fd_pr__pfet_01v8 L=10 W=6.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0.0453125 nrs=0.0453125 sa=0 sb=0 sd=0 mult=1 m=1
 xmp1a gm blf ptail VDDA sky130_fd_pr__pfet_01v8_lvt L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xmp1b gp sns ptail VDDA sky130_fd_pr__pfet_01v8_lvt L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
