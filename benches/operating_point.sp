@@ -22,10 +22,8 @@ set num_threads=1
 option itl1=1000
 op
 
-* Node A against its window: the sink cascode's floor plus the 20 fC swing, and 0.4 V below VDDA
+* Node A, whose window the leak_window bench holds
 let a = v(xch.xfront.xcsa.a)
-let a_floor_mv = (a - 0.83)*1000
-let a_top_mv = (v(vdda) - 0.4 - a)*1000
 echo "operating_point: IN $&v(in) V, A $&a V, B $&v(xch.xfront.b) V"
 
 * Baseline against V_BL, and the Sallen-Key tails' drain-source voltage at the baseline
@@ -36,8 +34,6 @@ let tail2_mv = (v(vdda) - v(xch.xfront.xshaper.xsk2.xota.tail))*1000
 let sk_tail_mv = min(tail1_mv, tail2_mv)
 echo "operating_point: V_BL $&v_bl V, shaper output $&v(xch.shaped) V"
 echo "a_v = $&a"
-echo "a_floor_mv = $&a_floor_mv"
-echo "a_top_mv = $&a_top_mv"
 echo "v_bl = $&v_bl"
 echo "base_offset_mv = $&base_offset_mv"
 echo "sk_tail_mv = $&sk_tail_mv"

@@ -1,6 +1,7 @@
 threshold: arming threshold on slow ramps at the core's input
 
-.param vbl=0.8 slope=4k
+* The shaper's baseline, V_BL = 0.49 VDDA
+.param vbl={0.49*vdd} slope=4k
 
 vdd vdda 0 {vdd}
 vddd vddd 0 {vdd}
