@@ -74,7 +74,9 @@ let amp_low_leak = amplitude[0]
 set amp_low_leak = $&amp_low_leak
 
 * 10 and 20 fC with 1 nA of leakage, and the lowest level against the peak detector's
-* lowest linear input, 0.2 V, the lowest level of its pdh_loop and droop benches
+* lowest linear input, 0.17 V. That is the highest over tt, ss, ff and the crossings of the level
+* below which the core's held value leaves its straight line by 1 mV (a scratch ramp-and-hold
+* sweep of jp_pdh_core), reached at ss, 85 C.
 alter ileak dc = 1n
 tran 5n 15u
 let base = -1
@@ -94,7 +96,7 @@ if (base - low20) < 1.5*(base - low)
 end
 let amp_low_leak = $amp_low_leak
 let leak_gain = (amp_high_leak/amp_low_leak - 1)*100
-let floor_margin = (low20 - 0.2)*1000
+let floor_margin = (low20 - 0.17)*1000
 echo "front_end: 10 fC gives $&amp_low_leak mV at 50 pA and $&amp_high_leak mV at 1 nA"
 echo "front_end: lowest level at 20 fC and 1 nA $&low20 V"
 echo "leak_gain_pct = $&leak_gain"

@@ -1,34 +1,42 @@
 Jinpeak charge amplifier: node A against its window under leakage, in each polarity
 
-.include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
-
 * Supplies, reference and controls
 vdda vdda 0 {vdd}
 iref vdda iref 10u
 vlo lo 0 0
 vpol pol 0 0
 
+* Bias block with the shaper's and the peak detector's currents returned to the supply
+xbias vdda 0 iref lo lo ib_csa ib_ota1 ib_ota2 ib_ota3 ib_pdh ib_hold v_bl jp_bias
+vota1 vdda ib_ota1 0
+vota2 vdda ib_ota2 0
+vota3 vdda ib_ota3 0
+vpdh vdda ib_pdh 0
+vhold vdda ib_hold 0
+
 * Detector with a leakage that the runs below set, and 20 fC for the swing of A
 cdet in 0 5p
 ileak 0 in dc 50p
 iq 0 in pulse(0 {20f/50n} 1u 1n 1n 49n 1)
 
-xfront vdda 0 in iref shaped v_bl lo lo pol ib_pdh jp_frontend
-vpdh vdda ib_pdh 0
-cpdh shaped 0 50f
+* Amplifier into the shaper's input network: C_D from B, R_D to V_BL, the reset's copy into
+* the CR node
+xcsa vdda 0 in b pz lo lo pol ib_csa jp_csa
+cwire b 0 60f
+xcd pz b sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1
+xrd pz v_bl 0 sky130_fd_pr__res_high_po W=0.69 L=175.55 mult=1 m=1
 
 .control
 set num_threads=1
 option itl1=1000
-save v(vdda) v(xfront.xcsa.a) v(xfront.xcsa.x) v(xfront.xcsa.y)
+save v(vdda) v(xcsa.a) v(xcsa.x) v(xcsa.y)
 
 * Swing of A at 20 fC, from the operating point at 50 pA
 tran 5n 3u
 let a_base = -1
 let a_low = -1
-meas tran a_base find v(xfront.xcsa.a) at=0.95u
-meas tran a_low min v(xfront.xcsa.a) from=1u to=3u
+meas tran a_base find v(xcsa.a) at=0.95u
+meas tran a_low min v(xcsa.a) from=1u to=3u
 if (a_base < 0) | (a_low < 0) | (a_base - a_low < 0.2)
   echo "leak_window: no swing of A at 20 fC"
   quit 1
@@ -52,9 +60,9 @@ foreach pol 0 1
       alter ileak dc = -$leak
     end
     op
-    let a = v(xfront.xcsa.a)
-    let low = v(xfront.xcsa.x) + 0.15
-    let high = v(xfront.xcsa.y) - 0.2
+    let a = v(xcsa.a)
+    let low = v(xcsa.x) + 0.15
+    let high = v(xcsa.y) - 0.2
     if $pol = 0
       let distance = min(a - $swing - low, high - a)*1000
     else

@@ -166,3 +166,25 @@ Power bench run time with the routed controller
 -----------------------------------------------
 
 With the routed controller at transistor level in place of its d_cosim model, the power bench stopped at signoff's 30-minute time-out at tt and at ff. The controller adds 287 kit cells, about 3000 transistors, to the deck, and at the project's reltol of 1e-4 each clock period costs about 200 Newton iterations. A controller-only scratch deck of 0.4 us spent 36 s in the transient with the default solver and 22 s with KLU, and about 3 minutes more in reading the netlist, so the bench's 47 us would take well over an hour even with KLU, which was also tried in the full bench. A bench's `minutes` of 30 did not lengthen the time-out. The bench is now split in two runs. The channel with the d_cosim controller gives the VDDA current, armed and powered down, and the routed controller alone at transistor level gives the VDDD current in 3.5 us, powered down from reset and then waking, with KLU. The controller's run takes about 10 minutes, most of it in reading the netlist.
+
+Input device of the front end
+-----------------------------
+
+The PMOS input on VDDA made VDDA ripple a gate-source voltage, because the detector holds IN to VSSA. Two inputs referred to the detector's return were compared in scratch decks at 5 pF. An lvt NMOS with its source on VSSA and a cascoded PMOS load gave an ENC of 276 e at tt, 310 e at ss and 299 e at ff in the channel, and a VDDA-to-B gain of 0.67 from 50 kHz to 2 MHz, with node A free to move from 0.59 to 1.28 V at 1.62 V, which fits the 0.49 V swing of 20 fC. The seed paper's input referred to an adjustable reference (here 0.15 VDDA from an ideal buffer behind 50 Ohm) gave a VDDA-to-B gain of 21, because the reference carries the ripple to the input's source, and its floor rises by the reference, which leaves node A 0.44 V for a 0.49 V swing (estimated, not simulated). The NMOS input was chosen.
+
+Charge amplifier reset and its copy
+-----------------------------------
+
+In the kit's models the reset MOS couples its source's movement into IN through about 1.1 fF per um2 of drain-source transcapacitance, more than Cf for the area that a 1 % copy ratio asks for. With a large feedback MOS the reset loop oscillated (a right-half-plane zero and a delayed feedback path). The feedback MOS and each copy unit are now 1.5/6, and the reset's source S sees a fifth of a step at once and the rest through a 2 us lag network. The replica loop that makes the reset's gate G oscillated through the replica's gate-drain transcapacitance, which a 0.1 pF capacitor on its output stopped. A second operating point, with IN high and A at VSSA, appeared when the sink on S carried less than N times the feedback current; the sink now carries 1 uA. A cascode on the VGN mirror, added against supply ripple, had a zero-current state of its own and was taken out. The bias chain from IREF through VGN to the split source's gate, mirrored 16 times, gave 5 mV rms at the shaper output (an ENC of 1255 e, noise bench, schematic, tt), until the gates of the split source, the load and the input cascode got RC filters, which brought the ENC to 227 e. xschem gave the cell's internal nets automatic names, so the loop bench lost node A, until the nets were labelled.
+
+Baseline holder
+---------------
+
+The holder's first PMOS input pair let its tail follow every pulse down and put that charge into the integrating capacitor. Unequal drain voltages in a mirror at sub-nA current gave 5 mV of systematic offset. A common cascode gate on V_BL pinned the tail at a high output and latched the loop at a rail at ff. An lvt mirror at sub-nA leaked more than its tail at ff, 85 C and held the loop at a rail, as did a minimum-length power-down switch (0.3 nA each at ff, 85 C). Switching a sub-nA tail by 1000 times put the mirror gate's charge into the capacitor (about 140 mV). The holder is now a resistively loaded preamplifier with an anti-parallel clamp ahead of a small NMOS-input integrating OTA, with regular-Vt mirrors and pairs of long series switches on its sub-nA nodes. A fast loop during RESTORE integrated the amplifier's restore sweep and left the baseline 320 mV off, so the capacitor is held at V_BL through the restore. ngspice treats node names without regard to case, so nets named SENSE and sense were one net, which shorted the sense resistor. pfet_01v8 has no model bin at L = 25 um, so L = 20 um is used.
+
+After power-down release the holder starts from V_BL, while its settled level lies several mV away (16 mV at tt with the amplifier's bias current flowing through R_D), and its slow loop (about 0.5 ms) left OUT 5.3 mV from its settled baseline 32 us after release (wakeup bench, schematic, tt).
+
+Threshold bench without the co-simulated controller
+---------------------------------------------------
+
+The first threshold deck driven by a PWL of the controller's outputs kept only the five pin buffers it needed, and its 30-sample thresholds differed from the co-simulated deck by up to 0.8 mV, while the noise deck matched exactly. ngspice draws mismatch device by device in netlist order, so fewer buffers ahead of the core changed the core's draws. The deck now keeps all eight buffers of jp_ctrl_io in their order, and its thresholds read 0.013 to 0.048 mV above the co-simulated deck's in every sample at ss, 85 C (threshold bench, extracted core), from the larger time steps that the missing clock allows. A slower clock fall in pdh_error to halve its breakpoints made ngspice stop with a time reversal in Icarus's VPI shim at ss, -20 C, because the solver rejected a time point after the co-simulation had moved on, so the clock keeps its 2 ns edges there.
