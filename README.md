@@ -3,14 +3,15 @@
 Jinpeak is one readout channel of a germanium strip-detector spectroscopy chip, built as a SKY130 hard macro. It integrates the charge of one strip in a charge-sensitive amplifier, shapes it into a CR-RC^4 semi-gaussian pulse of 1 us peaking time, and holds the pulse's peak on a MIM capacitor in a Kruiskamp-Leenaerts peak detect and hold, where the chip's ADC samples it. A SystemVerilog controller sequences track, hold and reset from the peak flag and powers the channel down between acquisitions.
 
 ```
-              C_D            SK1               SK2
- IN ──►[ jp_csa ]──► B ──||──┬──►[ K1, 2 poles ]──►[ K2, 2 poles ]──► shaped ──►[ jp_pdh_core + CH ]──► OUT ──► ADC (2 pF)
-   5 pF detector             R_D to V_BL                                              │ PEAK      ▲ GATE HOLD RESET
- IREF ──►[ jp_bias + start-up ]──► IB_*, V_BL, V_FB                                   ▼           │
- CLK, RST_N, ENABLE, HOLD_CYCLES, WAKE_CYCLES ──►[ jp_ctrl ]──► PD, RESTORE, GATE, HOLD, RESET, VALID
+                          C_D    CR node   SK1               SK2
+ IN ──►[ jp_csa ]──► B ────||───────┬───►[ K1, 2 poles ]──►[ K2, 2 poles ]──┬──► shaped ──►[ jp_pdh_core + CH ]──► OUT ──► ADC (2 pF)
+   5 pF   │ PZ, the reset's copy ───┤ R_D                                    │                 │ PEAK     ▲ GATE HOLD RESET ARM
+   detector                         └──── REF ◄──[ baseline holder ]◄────────┘                 ▼          │
+ IREF ──►[ jp_bias + start-up ]──► IB_*, V_BL = 0.49 VDDA
+ CLK, RST_N, ENABLE, HOLD_CYCLES, WAKE_CYCLES ──►[ jp_ctrl ]──► PD, RESTORE, GATE, HOLD, RESET, ARM, VALID
 ```
 
-A positive input charge steps the amplifier output B down by Q/Cf. The CR differentiator and both Sallen-Key stages do not invert, so the shaper output falls from its baseline V_BL (0.80 V), and OUT holds its minimum. The gain is 25 mV/fC at the typical corner, and 20 fC is full scale.
+The charge amplifier's input is an lvt NMOS with its source on VSSA, the node that the detector returns to, so supply ripple is not a gate-source voltage of the input. A positive input charge steps B down by Q/Cf. A weak-inversion reset MOS carries the detector leakage, and a copy of it, 68 units driven from its own gate and source, sends the same current shape into the shaper's CR node (PZ), which cancels the amplifier's decay there. The CR differentiator and both Sallen-Key stages do not invert, so the shaper output falls from its baseline V_BL (0.49 VDDA), and OUT holds its minimum. A slow baseline holder keeps the shaper's baseline at V_BL whatever the OTAs' offsets and the copy's DC current. The gain is 25 mV/fC at the typical corner, and 20 fC is full scale.
 
 The [datasheet](doc/datasheet.rst) is the user guide: pins, operation and timing, every figure at the three corners, the noise and line width, the rate and leakage limits, and what is not characterised.
 
@@ -162,7 +163,7 @@ flow/jp_ctrl.sh runs the controller through the kit's stock OpenROAD flow on sky
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells jp_csa, jp_ota, jp_bias and jp_pdh_core, with symbols |
-| spice/ | levels above the leaves: jp_shaper, jp_channel, and jp_ctrl_io (the controller under d_cosim with its kit buffers) |
+| spice/ | levels above the leaves: jp_shaper with its baseline holder, jp_frontend (bias, amplifier and shaper), jp_channel, and jp_ctrl_io (the controller under d_cosim with its kit buffers) |
 | rtl/ | the controller jp_ctrl |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | benches/ | one ngspice deck per bench of the specification's rows, and the controller's Icarus bench with its reference model in benches/logic/ |
