@@ -311,7 +311,7 @@ In power-down CLK keeps running, so the clock-gate cell of the controller toggle
    * - Part at ff, 1.98 V, 85 C
      - Current
      - Budget
-   * - Analog part, VDDA (channel run with the d_cosim controller)
+   * - Analog part, VDDA (channel driven by the controller's fixed sequence)
      - 0.36 uA
      - 0.4 uA
    * - Clock-gate cell, CLK at 20 MHz (routed controller at transistor level)

@@ -53,7 +53,7 @@ The table below is from `.ci/run` on a clean clone of commit 82bc43e on 2026-12-
 | wake_recovery: held 20 fC amplitude 200 us after a long power-down | within +/-2 % | -0.007 | -0.035 | -0.018 | extracted core | met |
 | core_area (stretch, reported) | no limit | 29,144 um² | | | layout | measured |
 
-pd_current and active_power add the VDDA current of the channel, run with the d_cosim controller, to the VDDD current of the routed controller at transistor level in a run of its own (see "Controller implementation"). The tt column of these two rows is printed by the bench and not bound.
+pd_current and active_power add the VDDA current of the channel, driven through the controller's pin buffers by the controller's fixed sequence (checked against the RTL counts), to the VDDD current of the routed controller at transistor level in a run of its own (see "Controller implementation"). The tt column of these two rows is printed by the bench and not bound.
 
 The planted faults were all caught: the second Sallen-Key stage's divider on its input by gain_typical (20.34 mV/fC at tt), the blanking test one clock late in the controller by logic (724 failures), the amplifier's feedback capacitor drawn 3.0 um square by model_own_gain (38.3 to 53.8 mV/fC), and the core's layout fault by LVS.
 
@@ -156,7 +156,7 @@ The controller is checked by a self-checking Icarus bench under benches/logic/. 
 
 ## Controller implementation
 
-flow/jp_ctrl.sh runs the controller through the kit's stock OpenROAD flow on sky130hd (`make flow`, about 2 minutes). It times the controller at 20 MHz with a 5 % derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock-gate cell is driven straight from the CLK pin, because a buffer ahead of it would toggle in power-down, and the flow stops with an error if any cell is placed between them. jinpeak/routed.py converts the routed netlist, with its power pins, decaps and antenna diodes, into build/jp_ctrl_routed.spice at transistor level, with the kit cells it uses. The power bench runs it on VDDD: the channel with the d_cosim controller gives the VDDA current armed and in power-down, and the routed controller alone, powered down and then waking, gives the VDDD current in a run of 3.5 us. The whole sequence at transistor level takes over an hour in ngspice. The controller's active current is taken in its wake-up state, where its clock and counter run as in TRACK.
+flow/jp_ctrl.sh runs the controller through the kit's stock OpenROAD flow on sky130hd (`make flow`, about 2 minutes). It times the controller at 20 MHz with a 5 % derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock-gate cell is driven straight from the CLK pin, because a buffer ahead of it would toggle in power-down, and the flow stops with an error if any cell is placed between them. jinpeak/routed.py converts the routed netlist, with its power pins, decaps and antenna diodes, into build/jp_ctrl_routed.spice at transistor level, with the kit cells it uses. The power bench runs it on VDDD: the channel, driven through the pin buffers by the controller's fixed sequence, gives the VDDA current armed and in power-down, and the routed controller alone, powered down and then waking, gives the VDDD current in a run of 3.5 us. The whole sequence at transistor level takes over an hour in ngspice. The controller's active current is taken in its wake-up state, where its clock and counter run as in TRACK.
 
 ## Layout of the repository
 
