@@ -40,7 +40,8 @@ xrg inn REF VSSA sky130_fd_pr__res_high_po W=0.69 L=83.69 mult=1 m=1
 * output's error against V_BL on CH. A follower copies CH onto REF, the far
 * end of R_D and of both gain dividers. The OTA's tail is IB_HOLD divided by
 * 19, about 0.1 nA in operation and 2.7 nA while RESTORE is high, which
-* settles the OTA's own nodes while CH is still held at V_BL.
+* settles the OTA's own nodes while CH is still held at V_BL. A faster stage
+* in parallel acquires the baseline after the precharge.
 .subckt jp_shaper_holder VDDA VSSA SENSE V_BL REF PD IB IB_HOLD
 * V_BL and sense filters
 xrbl V_BL blf VSSA sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
@@ -98,6 +99,48 @@ xtgp2 tgp pddb V_BL VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218
 xpdt1 IB_HOLD PD pdt VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 xpdt2 pdt PD VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 xpdm VDDA PD na VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+
+* fast acquisition for about 33 us after PD falls
+* A second pair senses the output with gain one, so that an error of 40 mV
+* does not saturate it, and its 38 nA tail slews CH at 2.5 mV/us. Its loop
+* crosses at 8 to 9 kHz. It cannot be faster, because REF reaches OUT through
+* the gain dividers inverted above about 30 kHz. The stage is joined to CH
+* through a T switch whose middle goes to V_BL afterwards, so that the idle
+* stage neither kicks nor leaks onto CH. The cascoded mirror keeps both
+* halves at the same drain voltage, which leaves under 1 mV of offset
+* between the two loops.
+xrpw PD pdw VSSA sky130_fd_pr__res_high_po W=0.35 L=4200 mult=1 m=1
+xcpw pdw VSSA sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
+
+* fast charge of both delays when PD rises
+* Without it the delay nodes crossed mid-supply for tens of microseconds
+* after power-down, and the inverters on them drew supply current then.
+xpin pdn PD VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xnin pdn PD VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpcd pdd pdn VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpcw pdw pdn VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpiw pdwb pdw VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xniw pdwb pdw VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xpwe pdwe pdwb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xnwe pdwe pdwb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+
+* tail, off in power-down and after the window
+xfsp fs1 PD VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xfsw fs2 pdwb fs1 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xft ftail IB fs2 VDDA sky130_fd_pr__pfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+
+* pair and mirror
+xfa fd blf ftail VDDA sky130_fd_pr__pfet_01v8_lvt L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xfb fo sns ftail VDDA sky130_fd_pr__pfet_01v8_lvt L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xfla fm fm VSSA VSSA sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xflb fn fm VSSA VSSA sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xfca fd fd fm VSSA sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xfcb fo fd fn VSSA sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
+* T switch onto CH
+xfo1 fo pdwe fom VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xfo2 fom pdwe ch VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
+xfo3 fom pdwb V_BL VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 .ends jp_shaper_holder
 
 * PZ carries the reset copy's current into the CR node beside C_D
