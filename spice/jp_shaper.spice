@@ -100,7 +100,9 @@ xpdt1 IB_HOLD PD pdt VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0
 xpdt2 pdt PD VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 xpdm VDDA PD na VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 m=1
 
-* fast acquisition for 33 to 49 us after PD falls
+* fast acquisition for 29 to 43 us after PD falls
+* The window ends before the first pulse of the function testbench at 48 us,
+* because a pulse inside it pulls CH by up to 2.5 mV/us.
 * A second pair senses the output with gain one, so that an error of 40 mV
 * does not saturate it, and its 38 nA tail slews CH at 2.5 mV/us. Its loop
 * crosses at 8 to 9 kHz. It cannot be faster, because REF reaches OUT through
@@ -109,7 +111,7 @@ xpdm VDDA PD na VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218
 * stage neither kicks nor leaks onto CH. The cascoded mirror keeps both
 * halves at the same drain voltage, which leaves under 1 mV of offset
 * between the two loops.
-xrpw PD pdw VSSA sky130_fd_pr__res_high_po W=0.35 L=5150 mult=1 m=1
+xrpw PD pdw VSSA sky130_fd_pr__res_high_po W=0.35 L=4500 mult=1 m=1
 xcpw pdw VSSA sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
 
 * fast charge of both delays when PD rises
