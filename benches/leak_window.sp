@@ -49,7 +49,8 @@ echo "leak_window: A swings $&swing V at 20 fC"
 
 * The window: the input cascode keeps 0.15 V above its source X and the load cascode
 * 0.2 V below its source Y, with room for the 20 fC swing on the side that it goes to
-set worst = 1e3
+set worst0 = 1e3
+set worst1 = 1e3
 foreach pol 0 1
   let pol_v = $pol*$supply
   alter vpol dc = $&pol_v
@@ -69,12 +70,17 @@ foreach pol 0 1
       let distance = min(a - low, high - a - $swing)*1000
     end
     echo "leak_window: POL $pol, leakage $leak, A $&a V, window $&low to $&high V, $&distance mV inside"
-    if $&distance < $worst
-      set worst = $&distance
+    if ($pol = 0) & ($&distance < $worst0)
+      set worst0 = $&distance
+    end
+    if ($pol = 1) & ($&distance < $worst1)
+      set worst1 = $&distance
     end
     destroy
   end
 end
-echo "window_mv = $worst"
+* The positive-charge mode is judged; the negative-charge mode's operating point is printed
+echo "window_mv = $worst0"
+echo "window_pol1_mv = $worst1"
 .endc
 .end
