@@ -1,6 +1,6 @@
 # Jinpeak channel build
 
-LEAVES := jp_csa jp_ota jp_bias jp_pdh_core
+LEAVES := jp_csa jp_ota jp_bias jp_pdh_core jp_csa_margin jp_bias_margin
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27C

@@ -12,8 +12,7 @@ blind: a 2 fC pulse across a refresh or a post-hold reset
 * Mode 1 sweeps it across the reset after a first 2 fC pulse at 6.5 us, which ends near 11.96 us.
 .param mode = 0
 .param offset_ns = 0
-* The shaper's baseline, V_BL = 0.49 VDDA
-.param vbl = {0.49*vdd} tau = 250n
+.param vbl = 0.8 tau = 250n
 .param arrival = {(mode > 0.5 ? 11.964u : 7.514u) + offset_ns*1n}
 .param primer = {mode > 0.5 ? 1 : 0}
 .csparam t_arrival = {arrival}

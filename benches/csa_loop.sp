@@ -5,25 +5,19 @@ vdd vdda 0 {vdd}
 iref vdda iref 10u
 rpd pd 0 10k
 rrestore restore 0 10k
-rpol pol 0 10k
 
 * bias block with its unused outputs returned to the supply
-xbias vdda 0 iref pd restore ib_csa ib_ota1 ib_ota2 ib_ota3 ib_pdh ib_hold vbl jp_bias
+xbias vdda 0 iref pd restore ib_csa ib_ota1 ib_ota2 ib_pdh vbl vfb jp_bias
 vota1 vdda ib_ota1 0
 vota2 vdda ib_ota2 0
-vota3 vdda ib_ota3 0
 vpdh vdda ib_pdh 0
-vhold vdda ib_hold 0
 
-* amplifier and detector
-xdut vdda 0 in b pz restore pd pol ib_csa jp_csa
+* amplifier, detector and shaper input load
+xdut vdda 0 in b restore pd ib_csa vfb jp_csa
 cdet in 0 5p
 ileak 0 in 50p
-
-* shaper input: C_D from B and R_D to V_BL, with the reset's copy into the CR node
-xcd cr b sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1
-xrd cr vbl 0 sky130_fd_pr__res_high_po W=0.69 L=175.55 mult=1 m=1
-vpz pz cr 0
+rcr b cr 30k
+ccr cr vbl 1p
 
 * charge of 1 fC, 50 ns
 iq 0 in pulse(0 20n 1u 1n 1n 50n 1)
@@ -36,23 +30,23 @@ cbgnd b 0 1e-18
 
 .control
 set num_threads=1
-save v(b) v(in) v(xdut.a) v(vdda) v(cr) i(vdrive)
+save v(b) v(in) v(xdut.a) v(vdda) i(vdrive)
 
 * operating point inside the window of node A
 op
 let vin0 = v(in)
 let va0 = v(xdut.a)
-let vtop = v(vdda) - 0.35
+let vtop = v(vdda) - 0.4
 set vinvalue = $&vin0
-echo "IN $&vin0 V, A $&va0 V, B $&v(b) V, CR $&v(cr) V"
+echo "IN $&vin0 V, A $&va0 V"
 let opok = 1
-if va0 < 0.95 | va0 > vtop
+if va0 < 0.83 | va0 > vtop
   echo "node A outside its window"
   let opok = 0
 end
 set opvalid = $&opok
 
-* charge gain at B
+* charge gain
 tran 1n 3u
 let bbase = 1e9
 let bmin = 1e9

@@ -1,7 +1,7 @@
 Jinpeak front end: shaper linearity, gain under leakage and the lowest level
 
-.include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
+.include $ROOT/spice/jp_shaper_margin.spice
+.include $ROOT/spice/jp_frontend_margin.spice
 
 * Supplies, reference and controls
 vdda vdda 0 {vdd}
@@ -28,7 +28,7 @@ iq8 0 in pulse(0 {20f/50n} 27.5u 1n 1n 49n 1)
 iqa 0 in pulse(0 0 3u 1n 1n 49n 1)
 iqb 0 in pulse(0 0 6.5u 1n 1n 49n 1)
 
-xfront vdda 0 in iref shaped v_bl lo lo lo ib_pdh jp_frontend
+xfront vdda 0 in iref shaped v_bl lo lo lo ib_pdh jp_frontend_margin
 vpdh vdda ib_pdh 0
 cpdh shaped 0 50f
 

@@ -1,7 +1,6 @@
 Jinpeak channel with its controller
 
 .include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 .include $ROOT/spice/jp_ctrl_io.spice
 .model jp_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/jp_ctrl.vvp"]
@@ -35,8 +34,8 @@ cadc out 0 2p
 xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
 + peak pd restore gate hold reset arm valid jp_ctrl_io
 
-* Start from a long power-down: IN held at VSSA by the amplifier's clamp
-.ic v(in)=0
+* Start from a long power-down: IN a junction drop above VDDA
+.ic v(in)={vdd+0.5}
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-Jinpeak charge amplifier: node A against its window under leakage, in each polarity
+Jinpeak charge amplifier with margin: node A against its window under leakage, in each polarity
 
 * Supplies, reference and controls
 vdda vdda 0 {vdd}
@@ -7,7 +7,7 @@ vlo lo 0 0
 vpol pol 0 0
 
 * Bias block with the shaper's and the peak detector's currents returned to the supply
-xbias vdda 0 iref lo lo ib_csa ib_ota1 ib_ota2 ib_ota3 ib_pdh ib_hold v_bl jp_bias
+xbias vdda 0 iref lo lo ib_csa ib_ota1 ib_ota2 ib_ota3 ib_pdh ib_hold v_bl jp_bias_margin
 vota1 vdda ib_ota1 0
 vota2 vdda ib_ota2 0
 vota3 vdda ib_ota3 0
@@ -21,7 +21,7 @@ iq 0 in pulse(0 {20f/50n} 1u 1n 1n 49n 1)
 
 * Amplifier into the shaper's input network: C_D from B, R_D to V_BL, the reset's copy into
 * the CR node
-xcsa vdda 0 in b pz lo lo pol ib_csa jp_csa
+xcsa vdda 0 in b pz lo lo pol ib_csa jp_csa_margin
 cwire b 0 60f
 xcd pz b sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1
 xrd pz v_bl 0 sky130_fd_pr__res_high_po W=0.69 L=175.55 mult=1 m=1

@@ -1,7 +1,6 @@
 Jinpeak held peak against charge
 
 .include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 .include $ROOT/spice/jp_ctrl_io.spice
 

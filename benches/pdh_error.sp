@@ -6,8 +6,7 @@ pdh_error: held peak minus input minimum, and the arming threshold
 * operating point with its bias on. Its timing from the first reset on is the product's.
 .model jp_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/jp_ctrl_wake1us.vvp"]
 
-* The shaper's baseline, V_BL = 0.49 VDDA
-.param vbl={0.49*vdd} slope=4k
+.param vbl=0.8 slope=4k
 
 vdd vdda 0 {vdd}
 vddd vddd 0 {vdd}

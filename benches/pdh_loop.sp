@@ -32,11 +32,8 @@ cdrive drive xdut.ch 1f
 .control
 set num_threads=1
 
-* Sweep the input range up to the baseline, V_BL = 0.49 VDDA
-op
-let baseline = 0.49*v(vdda)
-set baseline = $&baseline
-foreach input 0.2 0.55 0.8 $baseline
+* Sweep the input range
+foreach input 0.2 0.55 0.8
   foreach current 30n 300n 3u
     alterparam hold_on=0
     alterparam level=$input

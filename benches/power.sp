@@ -1,7 +1,6 @@
 Jinpeak analog supply current, armed and in power-down
 
 .include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 
 * Supplies, and the reference switched off after the channel powers down

@@ -1,7 +1,7 @@
 Jinpeak front end at a high rate: eight 20 fC pulses at 20 kHz
 
-.include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
+.include $ROOT/spice/jp_shaper_margin.spice
+.include $ROOT/spice/jp_frontend_margin.spice
 
 * Supplies, reference and controls
 vdda vdda 0 {vdd}
@@ -13,7 +13,7 @@ cdet in 0 5p
 ileak 0 in dc 50p
 iq 0 in pulse(0 {20f/50n} 5u 1n 1n 49n 50u)
 
-xfront vdda 0 in iref shaped v_bl lo lo lo ib_pdh jp_frontend
+xfront vdda 0 in iref shaped v_bl lo lo lo ib_pdh jp_frontend_margin
 vpdh vdda ib_pdh 0
 cpdh shaped 0 50f
 

@@ -6,10 +6,10 @@ Shaper loop gain and step response
 vdd vdda 0 {vdd}
 vpd pd 0 0
 vbl bl_src 0 0.8
-* give each copy its own reference impedance so the loops stay independent
+* give each copy its own V_BL buffer impedance so the loops stay independent
 rbla bl_src bl_a 200
 rblb bl_src bl_b 200
-ebl v_bl 0 vdda 0 0.49
+rblt bl_src bl_t 200
 vin in_src 0 pwl(0 0.9 2u 0.9 2.01u 0.878)
 vcsa csa_src 0 0.9
 ib1a ib1a 0 10u
@@ -18,17 +18,10 @@ ib1b ib1b 0 10u
 ib2b ib2b 0 10u
 ib1t ib1t 0 10u
 ib2t ib2t 0 10u
-ib3t ib3t 0 10u
-iht 0 iht 2n
-ib1h ib1h 0 10u
-ib2h ib2h 0 10u
-ib3h ib3h 0 10u
-ihh 0 ihh {ihold}
-.param ihold=2n
 
 * break the SK1 loop at its OTA output
 rsa csa_src ina 2k
-xa1 vdda 0 ina cr_a ota_a mid_a bl_a pd ib1a jp_shaper_sk1
+xa1 vdda 0 ina ota_a mid_a bl_a pd ib1a jp_shaper_sk1
 via mid_a ota_a dc 0 ac 0
 iia 0 mid_a dc 0 ac 0
 cwa1 mid_a 0 0.2p
@@ -38,7 +31,7 @@ cpa out_a 0 0.3p
 
 * break the SK2 loop at its OTA output
 rsb csa_src inb 2k
-xb1 vdda 0 inb cr_b mid_b mid_b bl_b pd ib1b jp_shaper_sk1
+xb1 vdda 0 inb mid_b mid_b bl_b pd ib1b jp_shaper_sk1
 cwb1 mid_b 0 0.2p
 xb2 vdda 0 mid_b ota_b out_b bl_b pd ib2b jp_shaper_sk2
 vib out_b ota_b dc 0 ac 0
@@ -48,35 +41,23 @@ cpb out_b 0 0.3p
 
 * step IN by 22 mV (1 fC)
 rst in_src in_t 2k
-xt vdda 0 in_t pz_t out_t v_bl pd ib1t ib2t ib3t iht jp_shaper
+xt vdda 0 in_t out_t bl_t pd ib1t ib2t jp_shaper
 cwt out_t 0 0.2p
 cpt out_t 0 0.3p
 
-* break the baseline holder's loop at its output
-rsh csa_src inh 2k
-xh1 vdda 0 inh cr_h mid_h mid_h ref_s pd ib1h jp_shaper_sk1
-cwh1 mid_h 0 0.2p
-xh2 vdda 0 mid_h out_h out_h ref_s pd ib2h jp_shaper_sk2
-cwh2 out_h 0 0.2p
-cph out_h 0 0.3p
-xhh vdda 0 out_h v_bl ref_h pd ib3h ihh jp_shaper_holder
-vih ref_s ref_h dc 0 ac 0
-iih 0 ref_s dc 0 ac 0
-
 .control
 set num_threads=1
-save v(bl_a) v(bl_b) v(v_bl) v(mid_a) v(out_a) v(mid_b) v(out_b) v(out_t) v(xt.sk1_out) v(xt.ref) v(ref_s) v(out_h) i(via) i(vib) i(vih)
+save v(bl_a) v(bl_b) v(bl_t) v(mid_a) v(out_a) v(mid_b) v(out_b) v(out_t) v(xt.sk1_out) i(via) i(vib)
 set failed = 0
 
 * check the operating point
 op
 let dc_a = v(out_a) - v(bl_a)
 let dc_b = v(out_b) - v(bl_b)
-let dc_t = v(out_t) - v(v_bl)
-let dc_h = v(out_h) - v(v_bl)
-let dc_sk1 = v(xt.sk1_out) - v(xt.ref)
-echo "operating point: OUT - V_BL = $&dc_t V, SK1 out - REF = $&dc_sk1 V"
-if abs(dc_a) > 0.05 or abs(dc_b) > 0.05 or abs(dc_t) > 0.005 or abs(dc_h) > 0.005
+let dc_t = v(out_t) - v(bl_t)
+let dc_sk1 = v(xt.sk1_out) - v(bl_t)
+echo "operating point: OUT - V_BL = $&dc_t V, SK1 out - V_BL = $&dc_sk1 V"
+if abs(dc_a) > 0.05 or abs(dc_b) > 0.05 or abs(dc_t) > 0.05
   echo "FAIL: shaper output is not at its baseline"
   set failed = 1
 end
@@ -155,38 +136,6 @@ if $failed = 0
   setplot tran1
   echo "peak_us = $&peak"
   echo "gain_peak = $&gain"
-end
-
-* holder loop, slow as in operation and fast as while RESTORE is high
-foreach ihold 2n 50n
-  alter ihh dc=$ihold
-  op
-  alter vih acmag=1
-  ac dec 20 0.1 10meg
-  let vx_h = v(ref_s)
-  let ip_h = i(vih)
-  set vplot = $curplot
-  alter vih acmag=0
-  alter iih acmag=1
-  ac dec 20 0.1 10meg
-  alter iih acmag=0
-  let loop_h = -1/(1-1/(2*({$vplot}.ip_h*v(ref_s)-{$vplot}.vx_h*i(vih))+{$vplot}.vx_h+i(vih)))
-  let db_h = db(loop_h)
-  let ph_h = 180/pi*cph(loop_h)
-  let fc_h = -1
-  meas ac fc_h when db_h=0 fall=1
-  meas ac low_db_h find db_h at=1
-  meas ac low_ph_h find ph_h at=1
-  echo "holder loop at $ihold: $&low_db_h dB and $&low_ph_h deg at 1 Hz, crossover $&fc_h Hz"
-  if fc_h <= 0 or low_db_h < 20 or abs(low_ph_h) > 135
-    echo "FAIL: holder loop at $ihold has no crossover or is not negative feedback at 1 Hz"
-    set failed = 1
-  else
-    meas ac ph_fc_h find ph_h at=$&fc_h
-    let pm_h = 180 + ph_fc_h
-    echo "holder_pm_deg = $&pm_h"
-    echo "holder_fc_hz = $&fc_h"
-  end
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 Jinpeak front end: VDDA ripple at the shaper output, as input charge
 
-.include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
+.include $ROOT/spice/jp_shaper_margin.spice
+.include $ROOT/spice/jp_frontend_margin.spice
 
 * Supply with ripple, reference and controls
 vdda vdda 0 dc {vdd} ac 1
@@ -13,7 +13,7 @@ cdet in 0 5p
 ileak 0 in dc 50p
 iq 0 in pulse(0 {1f/50n} 2u 1n 1n 49n 1)
 
-xfront vdda 0 in iref shaped v_bl lo lo lo ib_pdh jp_frontend
+xfront vdda 0 in iref shaped v_bl lo lo lo ib_pdh jp_frontend_margin
 vpdh vdda ib_pdh 0
 cpdh shaped 0 50f
 

@@ -1,7 +1,6 @@
 threshold: arming threshold on slow ramps at the core's input
 
-* The shaper's baseline, V_BL = 0.49 VDDA
-.param vbl={0.49*vdd} slope=4k
+.param vbl=0.8 slope=4k
 
 vdd vdda 0 {vdd}
 vddd vddd 0 {vdd}

@@ -1,7 +1,6 @@
 threshold_noise: noise and the 0.5 fC peak at the shaper output
 
 .include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 
 * Supplies and reference

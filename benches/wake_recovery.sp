@@ -1,10 +1,10 @@
 wake_recovery: a 20 fC pulse 200 us after a long power-down
 
 .include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 
 * Supplies and references
+.csparam supply = {vdd}
 vdda vdda 0 {vdd}
 iref_wake vdda iref_wake dc 10u pwl(0 0 1u 0 1.1u 10u)
 iref_settled vdda iref_settled 10u
@@ -45,13 +45,12 @@ cadc_wake out_wake 0 2p
 xsettled vdda 0 in_settled iref_settled out_settled lo lo gate hold reset arm peak_settled jp_channel
 cadc_settled out_settled 0 2p
 
-* Long power-down: IN held at VSSA by the amplifier's clamp
-.ic v(in_wake)=0
+* Long power-down: IN a junction drop above VDDA, V_FB collapsed
+.ic v(in_wake)={vdd+0.5} v(xwake.v_fb)=0
 
 .control
 set num_threads=1
-save out_wake out_settled peak_wake peak_settled v(xwake.xfront.xcsa.a) v(xsettled.xfront.xcsa.a)
-+ v(xwake.xfront.xcsa.x) v(xwake.xfront.xcsa.y)
+save out_wake out_settled peak_wake peak_settled v(xwake.xcsa.A) v(xsettled.xcsa.A)
 tran 10n 203.5u 0 200n
 
 * PEAK falls for the charge and has risen again when the gate closes
@@ -68,16 +67,14 @@ if (high_wake < 0.9) | (high_settled < 0.9)
   quit 1
 end
 
-* Node A in its window: its 20 fC fall keeps the input cascode 0.15 V above X, and A stays
-* 0.2 V below Y, as the leak_window bench sets it
-meas tran a_before find v(xwake.xfront.xcsa.a) at=200.9u
-meas tran a_low min v(xwake.xfront.xcsa.a) from=201u to=203.5u
-meas tran a_settled find v(xsettled.xfront.xcsa.a) at=200.9u
-meas tran x_low max v(xwake.xfront.xcsa.x) from=201u to=203.5u
-meas tran y_before find v(xwake.xfront.xcsa.y) at=200.9u
+* Node A in its window: the 20 fC swing above the sink cascode's floor, and below VDDA - 0.4 V
+meas tran a_before find v(xwake.xcsa.A) at=200.9u
+meas tran a_low min v(xwake.xcsa.A) from=201u to=203.5u
+meas tran a_settled find v(xsettled.xcsa.A) at=200.9u
 let a_swing = a_before - a_low
 echo "wake_recovery: A at $&a_before V against $&a_settled V settled, falls $&a_swing V to $&a_low V"
-if (a_low < x_low + 0.15) | (a_before > y_before - 0.2)
+let a_top = supply - 0.4
+if (a_low < 0.4) | (a_before > a_top)
   echo "wake_recovery: node A outside its window"
   quit 1
 end

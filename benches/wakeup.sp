@@ -1,7 +1,6 @@
 Jinpeak wake-up from power-down
 
 .include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 .include $ROOT/spice/jp_ctrl_io.spice
 
@@ -33,12 +32,9 @@ cadc out 0 2p
 xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
 + peak pd restore gate hold reset arm valid jp_ctrl_io
 
-* Long power-down: IN held at VSSA by the amplifier's clamp, PD high
+* Long power-down: IN a junction drop above VDDA, V_FB collapsed, PD high
 * PD is set too, because the controller's outputs are low in the operating point.
-.ic v(in)=0 v(pd)={vdd}
-
-* Solve with KLU, which is faster here and safe without a .noise
-.option klu
+.ic v(in)={vdd+0.5} v(xch.v_fb)=0 v(pd)={vdd}
 
 .control
 set num_threads=1

@@ -1,7 +1,6 @@
 wakeup_op: settled output baseline from an operating point in reset
 
 .include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 
 * Supplies and reference

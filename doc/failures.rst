@@ -182,7 +182,18 @@ Baseline holder
 
 The holder's first PMOS input pair let its tail follow every pulse down and put that charge into the integrating capacitor. Unequal drain voltages in a mirror at sub-nA current gave 5 mV of systematic offset. A common cascode gate on V_BL pinned the tail at a high output and latched the loop at a rail at ff. An lvt mirror at sub-nA leaked more than its tail at ff, 85 C and held the loop at a rail, as did a minimum-length power-down switch (0.3 nA each at ff, 85 C). Switching a sub-nA tail by 1000 times put the mirror gate's charge into the capacitor (about 140 mV). The holder is now a resistively loaded preamplifier with an anti-parallel clamp ahead of a small NMOS-input integrating OTA, with regular-Vt mirrors and pairs of long series switches on its sub-nA nodes. A fast loop during RESTORE integrated the amplifier's restore sweep and left the baseline 320 mV off, so the capacitor is held at V_BL through the restore. ngspice treats node names without regard to case, so nets named SENSE and sense were one net, which shorted the sense resistor. pfet_01v8 has no model bin at L = 25 um, so L = 20 um is used.
 
-After power-down release the holder starts from V_BL, while its settled level lies several mV away (16 mV at tt with the amplifier's bias current flowing through R_D), and its slow loop (about 0.5 ms) left OUT 5.3 mV from its settled baseline 32 us after release (wakeup bench, schematic, tt).
+After power-down release the holder starts from V_BL, while its settled level lies several mV away (16 mV at tt with the amplifier's bias current flowing through R_D), and its slow loop (about 0.5 ms) left OUT 5.3 mV from its settled baseline 32 us after release (wakeup bench, schematic, tt). Two repairs went in. The copy's share of the reset's bias current is returned into the CR node by 68 units matched to the bias source, which brings the settled level to 3.9 mV from V_BL at tt. And a second, gain-one stage runs the holder's loop at 8 to 9 kHz (52 to 67 degrees of phase margin) for a window of 29 to 43 us after PD falls, which takes a 4 mV error to within 0.5 mV by the window's end at tt (scratch runs of the bias block and the shaper). A first fast stage with a 135 nA tail crossed at 19 kHz with 33 degrees, because above about 30 kHz REF reaches OUT inverted through the gain dividers. With an unequal mirror the fast loop settled 2.5 mV from the slow loop's point, until its mirror was cascoded. The delay nodes of the precharge and the window crossed mid-supply inside the power bench's power-down window and their inverters drew 0.79 uA at ff, until a PD inverter and two pull-ups charged both at once.
+
+Wake-up of the front end with margin
+------------------------------------
+
+With the front end with margin in the channel, the wakeup bench found OUT 130 mV from its settled baseline at ss and 7 mV at ff 36 us after PD release, and the function bench read 20.7 mV/fC at tt, because its baseline was taken before the front end had settled (schematic runs). The holder had locked. Node A of jp_csa_margin was the cause: at ss it sat near 0.29 V through RESTORE, rose to 1.51 V after it and settled only about 80 us after release, at ff about 60 us and at tt about 50 us (scratch runs of the front end from power-down). The restore was made two-part, with IN joined to A for the first 3.5 us and the reset loop at four times its current for the rest, the reset's gate bias taken from identical units, and a floor on the reset's source, which settled A before RESTORE ended at tt in a scratch deck, but not at ss and ff. Because the wakeup row, met with the PMOS-input front end, would fail, the channel keeps that front end until the new one wakes in time.
+
+Tail of the front end with margin
+---------------------------------
+
+A 20 fC pulse of the front end with margin is -4.2 % of its peak 5 us after the charge at ss and -2.1 % at tt, and +0.3 % 20 us after it, where a CR-RC^4 pulse has fallen to 0.01 % (scratch runs). The tail comes from the amplifier's recovery, which the copy does not cancel in full (the reset's source follows B through a 2 us lag, and the copy's ratio was set on the first cut). Over eight charges 6 us apart in the order 10, 20, 0.5, 1, ... fC, the 0.5 fC pulse read 4.6 mV against about 10.4 mV. In rising order, 3.5 us apart, every charge reads within its line except for the tail of the one before it, and the shaper's INL is 0.87 % at ss, -20 C and 1.07 % at ss, 85 C (front_end bench), against the 0.5 % asked.
+
 
 Threshold bench without the co-simulated controller
 ---------------------------------------------------

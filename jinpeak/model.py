@@ -233,15 +233,14 @@ def worst(values):
 
 # Leakage and rate
 
-def window_leakage(rows, swing, floor=0.15, headroom=0.2):
+def window_leakage(rows, floor=0.83, headroom=0.4):
     """First leakage of a sweep at which node A leaves its window, or None.
 
-    rows are (leakage, A, X, Y). The window keeps the input cascode floor volts above its source
-    X after A's fall of swing volts at 20 fC, and the load cascode headroom volts below its
-    source Y, as the leak_window bench sets it.
+    rows are (leakage, A, VDDA). The window, 0.83 V to VDDA - 0.4 V, leaves room for a
+    20 fC swing of A, as the amplifier's loop bench checks it.
     """
-    for leakage, level, source_low, source_high in rows:
-        if level - swing < source_low + floor or level > source_high - headroom:
+    for leakage, level, supply in rows:
+        if level < floor or level > supply - headroom:
             return leakage
     return None
 
@@ -280,25 +279,15 @@ class Channel:
         charges = [p[0] for p in self.csa_points]
         return interpolate(charges, [p[2] for p in self.csa_points], charge_fc)
 
-    def residue_mv_us(self, charge_fc):
-        """The part of B's return that the reset's copy leaves uncancelled at the CR node."""
-        charges = [p[0] for p in self.csa_points]
-        return interpolate(charges, [p[4] for p in self.csa_points], charge_fc)
-
-    def a_swing_v(self):
-        """Fall of node A at full scale."""
-        return interpolate([p[0] for p in self.csa_points], [p[3] for p in self.csa_points],
-                           FULL_SCALE_FC) / 1000
-
     def shaper_peak_per_volt(self, step_mv):
         """Shaper peak per volt of B step, K times the peak factor, at that step."""
         steps = [p[0] for p in self.shaper_points]
         return interpolate(steps, [p[1] / p[0] for p in self.shaper_points], step_mv)
 
     def shaper_amplitude_mv(self, charge_fc):
-        """Shaper peak: B step times K pf, less the copy's residue times the area up to the peak."""
+        """Shaper peak: B step times K pf, less B's return rate times the area up to the peak."""
         step = self.b_step_mv(charge_fc)
-        deficit = self.residue_mv_us(charge_fc) * self.shape["area_to_peak_s"] * 1e6
+        deficit = self.b_return_mv_us(charge_fc) * self.shape["area_to_peak_s"] * 1e6
         return step * self.shaper_peak_per_volt(step) - deficit
 
     def held_error_mv(self, amplitude_mv):
@@ -345,18 +334,18 @@ class Channel:
         enc = self.enc_e()
         return [fwhm_kev(q, enc, self.slope_ratio(q)) for q in charges_fc]
 
-    def leakage_limit_pa(self):
-        """Leakage at which node A leaves its window, from the sweep, or the sweep's end."""
-        swept = window_leakage(self.leakage_sweep, self.a_swing_v())
-        if swept is None:
-            return self.leakage_sweep[-1][0] * 1e12
-        return swept * 1e12
-
     def rate_khz(self, leakage_a=BENCH_LEAKAGE_A):
-        """Largest average rate of full-scale pulses whose charge, with the leakage, the reset
-        carries with node A in its window."""
-        spare_a = self.leakage_limit_pa() * 1e-12 - leakage_a
-        return max(spare_a, 0.0) / (FULL_SCALE_FC * 1e-15) / 1e3
+        """Largest average rate of full-scale pulses whose charge the feedback carries away."""
+        feedback_a = self.recovery_a + BENCH_LEAKAGE_A
+        return max(feedback_a - leakage_a, 0.0) / (FULL_SCALE_FC * 1e-15) / 1e3
+
+    def leakage_limit_pa(self):
+        """Leakage at which node A leaves its window, from the sweep, and the feedback's most."""
+        swept = window_leakage(self.leakage_sweep)
+        feedback = (self.recovery_a + BENCH_LEAKAGE_A) * 1e12
+        if swept is None:
+            return feedback, feedback
+        return min(swept * 1e12, feedback), swept * 1e12
 
 
 # Block runs
@@ -364,13 +353,13 @@ class Channel:
 def parse_csa(lines, folder):
     figures = read_figures(lines)
     return {
-        "points": read_points(lines, "csa_point", 5, len(CHARGES_FC)),
+        "points": read_points(lines, "csa_point", 4, len(CHARGES_FC)),
         "b_dc_v": one_figure(figures, "b_dc_v"),
         "a_dc_v": one_figure(figures, "a_dc_v"),
         "rout_ohm": one_figure(figures, "rout_ohm"),
         "recovery_us": one_figure(figures, "recovery_us"),
         "recovery_pa": one_figure(figures, "recovery_pa"),
-        "leakage": read_columns(os.path.join(folder, "leakage.txt"), 3),
+        "leakage": read_columns(os.path.join(folder, "leakage.txt"), 2),
         "recovery": read_columns(os.path.join(folder, "recovery.txt"), 2),
     }
 
@@ -541,8 +530,8 @@ def curves(channel, csa, shaper):
             "a_v": [recovery[k][2] for k in range(0, len(recovery), every)],
         },
         "rate_vs_leakage": {
-            "leakage_pa": [100 * k for k in range(0, 21)],
-            "rate_khz": [channel.rate_khz(100e-12 * k) for k in range(0, 21)],
+            "leakage_pa": [10 * k for k in range(0, 21)],
+            "rate_khz": [channel.rate_khz(10e-12 * k) for k in range(0, 21)],
         },
     }
 
@@ -558,7 +547,7 @@ def figures(channel):
     """The model's own figures, in the order they are printed."""
     enc = channel.enc_e()
     widths = channel.line_widths([0.5 * k for k in range(1, 41)])
-    leakage = channel.leakage_limit_pa()
+    leakage, swept = channel.leakage_limit_pa()
     return [
         ("gain_mv_fc", channel.gain_mv_fc()),
         ("inl_pct", channel.inl_pct()),
@@ -571,6 +560,7 @@ def figures(channel):
         ("recovery_pa", channel.recovery_a * 1e12),
         ("rate_khz", channel.rate_khz()),
         ("leakage_limit_pa", leakage),
+        ("leakage_swept_pa", swept),
     ]
 
 

@@ -111,20 +111,18 @@ def test_worst_in_both_orders():
 
 
 def test_window_leakage_both_edges():
-    # A falls 0.5 V at full scale, so it needs 0.3 + 0.15 + 0.5 V; Y - 0.2 V is its top
-    rows = [(0, 1.2, 0.3, 1.6), (1e-9, 1.0, 0.3, 1.6), (2e-9, 0.9, 0.3, 1.6)]
-    assert window_leakage(rows, 0.5) == 2e-9
-    rows = [(0, 1.2, 0.3, 1.6), (1e-9, 1.45, 0.3, 1.6), (2e-9, 0.9, 0.3, 1.6)]
-    assert window_leakage(rows, 0.5) == 1e-9
-    assert window_leakage(rows[:1], 0.5) is None
-    assert window_leakage(rows[:1], 0.8) == 0
+    rows = [(0, 1.2, 1.8), (100e-12, 1.15, 1.8), (200e-12, 0.5, 1.8)]
+    assert window_leakage(rows) == 200e-12
+    rows = [(0, 1.2, 1.8), (100e-12, 1.45, 1.8), (200e-12, 0.5, 1.8)]
+    assert window_leakage(rows) == 100e-12
+    assert window_leakage(rows[:1]) is None
 
 
 def synthetic_channel(error_mv=0.0, offset_mv=2.0, return_mv_us=0.0):
     charges = model.CHARGES_FC
-    csa = {"points": [(q, 23.0 * q, 5.0, 24.0 * q, return_mv_us) for q in charges],
+    csa = {"points": [(q, 23.0 * q, return_mv_us, 24.0 * q) for q in charges],
            "recovery_us": 200.0, "recovery_pa": 100.0, "rout_ohm": 800.0,
-           "leakage": [(0, 1.2, 0.3, 1.6), (1e-9, 1.0, 0.3, 1.6), (2e-9, 0.9, 0.3, 1.6)]}
+           "leakage": [(0, 1.2, 1.8), (300e-12, 0.5, 1.8)]}
     shaper = {"points": [(s, 1.1 * s, 1.0) for s in model.SHAPER_STEPS_MV],
               "shape": {"area_to_peak_s": 0.5e-6, "tau_s": TAU}, "baseline_v": 0.8}
     pdh = {"hold_offset_mv": offset_mv, "points": [(a, error_mv, 0.001) for a in (10, 100, 300, 700)]}
@@ -138,28 +136,25 @@ def test_channel_gain_and_its_signs():
     assert channel.inl_pct() == pytest.approx(0, abs=1e-6)
     # A held value 1 mV below the shaper minimum adds 1 mV of amplitude
     assert synthetic_channel(error_mv=-1.0).held_mv(10) == pytest.approx(252.0, rel=1e-6)
-    # A residue of 2 mV/us at the CR node over 0.5 us of area to the peak takes 1 mV off the peak,
-    # while B's own return, which the copy cancels, takes nothing
+    # B returning at 2 mV/us over 0.5 us of area to the peak takes 1 mV off the shaper peak
     assert synthetic_channel(return_mv_us=2.0).shaper_amplitude_mv(10) == pytest.approx(252.0, rel=1e-6)
 
 
 def test_channel_rate_and_leakage():
     channel = synthetic_channel()
-    # A, falling 0.48 V at 20 fC, leaves its window at 2 nA; 1950 pA of spare reset current
-    # carries 20 fC away 97500 times a second
-    assert channel.leakage_limit_pa() == pytest.approx(2000.0)
-    assert channel.rate_khz() == pytest.approx(97.5, rel=1e-6)
-    assert channel.rate_khz(1e-9) == pytest.approx(50.0, rel=1e-6)
-    assert channel.rate_khz(3e-9) == 0.0
+    # 100 pA carries 20 fC away 5000 times a second
+    assert channel.rate_khz() == pytest.approx(5.0, rel=1e-6)
+    assert channel.rate_khz(100e-12) == pytest.approx(2.5, rel=1e-6)
+    assert channel.leakage_limit_pa() == (pytest.approx(150.0), pytest.approx(300.0))
 
 
 def test_garbled_point_fails():
     with pytest.raises(ValueError):
-        read_points(["csa_point 1 22.8 1.3 23"], "csa_point", 5, 1)
+        read_points(["csa_point 1 22.8 1.3"], "csa_point", 4, 1)
     with pytest.raises(ValueError):
-        read_points(["csa_point 1 22.8 nan 23 0.1"], "csa_point", 5, 1)
+        read_points(["csa_point 1 22.8 nan 23"], "csa_point", 4, 1)
     with pytest.raises(ValueError):
-        read_points(["csa_point 1 22.8 1.3 23 0.1"], "csa_point", 5, 2)
+        read_points(["csa_point 1 22.8 1.3 23"], "csa_point", 4, 2)
 
 
 def test_missing_or_garbled_data_file_fails(tmp_path):

@@ -4,7 +4,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -100 -20 100 240 {}
+B 4 -100 -20 100 220 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VDDA dir=inout}
 L 4 -140 0 -100 0 {}
 T {VDDA} -95 -6 0 0 0.2 0.2 {}
@@ -29,17 +29,14 @@ T {IB_OTA1} 95 114 0 1 0.2 0.2 {}
 B 5 137.5 137.5 142.5 142.5 {name=IB_OTA2 dir=out}
 L 4 100 140 140 140 {}
 T {IB_OTA2} 95 134 0 1 0.2 0.2 {}
-B 5 137.5 157.5 142.5 162.5 {name=IB_OTA3 dir=out}
+B 5 137.5 157.5 142.5 162.5 {name=IB_PDH dir=out}
 L 4 100 160 140 160 {}
-T {IB_OTA3} 95 154 0 1 0.2 0.2 {}
-B 5 137.5 177.5 142.5 182.5 {name=IB_PDH dir=out}
+T {IB_PDH} 95 154 0 1 0.2 0.2 {}
+B 5 137.5 177.5 142.5 182.5 {name=V_BL dir=out}
 L 4 100 180 140 180 {}
-T {IB_PDH} 95 174 0 1 0.2 0.2 {}
-B 5 137.5 197.5 142.5 202.5 {name=IB_HOLD dir=out}
+T {V_BL} 95 174 0 1 0.2 0.2 {}
+B 5 137.5 197.5 142.5 202.5 {name=V_FB dir=out}
 L 4 100 200 140 200 {}
-T {IB_HOLD} 95 194 0 1 0.2 0.2 {}
-B 5 137.5 217.5 142.5 222.5 {name=V_BL dir=out}
-L 4 100 220 140 220 {}
-T {V_BL} 95 214 0 1 0.2 0.2 {}
-T {@symname} -60 250 0 0 0.3 0.3 {}
+T {V_FB} 95 194 0 1 0.2 0.2 {}
+T {@symname} -60 230 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

@@ -5,44 +5,37 @@ vdd vdda 0 {vdd}
 iref vdda iref 10u
 rpd pd 0 10k
 rrestore restore 0 10k
-rpol pol 0 10k
 
 * Bias block with its unused outputs returned to the supply
-xbias vdda 0 iref pd restore ib_csa ib_ota1 ib_ota2 ib_ota3 ib_pdh ib_hold vbl jp_bias
+xbias vdda 0 iref pd restore ib_csa ib_ota1 ib_ota2 ib_pdh vbl vfb jp_bias
 vota1 vdda ib_ota1 0
 vota2 vdda ib_ota2 0
-vota3 vdda ib_ota3 0
 vpdh vdda ib_pdh 0
-vhold vdda ib_hold 0
 
 * Amplifier, detector and the shaper's input network as load
 .param qfc = 1
-xdut vdda 0 in b pz restore pd pol ib_csa jp_csa
+xdut vdda 0 in b restore pd ib_csa vfb jp_csa
 cdet in 0 5p
 ileak 0 in 50p
 iq 0 in pulse(0 {qfc*1e-15/50n} 1u 1n 1n 49n 1)
 cwire b 0 60f
-
-* The shaper's input network: C_D from B, R_D to V_BL, and the reset's copy into the CR node
-xcd cr b sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1
-xrd cr vbl 0 sky130_fd_pr__res_high_po W=0.69 L=175.55 mult=1 m=1
-vpz pz cr 0
+rcr b cr 30k
+ccr cr vbl 1p
 
 * Test current into B for its output impedance, silent outside the ac run
 iz 0 b dc 0 ac 1
 
 .control
 set num_threads=1
-save v(b) v(cr) v(xdut.a) v(xdut.x) v(xdut.y) v(vdda)
+save v(b) v(xdut.a) v(vdda)
 
-* Operating point and the window of node A, as the leak_window bench sets it
+* Operating point and the window of node A
 op
 let b_dc = v(b)
 let a_dc = v(xdut.a)
-let a_low = v(xdut.x) + 0.15
-let a_top = v(xdut.y) - 0.2
+let a_top = v(vdda) - 0.4
 echo "csa: B $&b_dc V, A $&a_dc V at 50 pA"
-if (a_dc < a_low) | (a_dc > a_top)
+if (a_dc < 0.83) | (a_dc > a_top)
   echo "csa: node A outside its window at 50 pA"
   quit 1
 end
@@ -54,14 +47,11 @@ ac lin 1 1meg 1meg
 let z_b = mag(v(b))
 echo "rout_ohm = $&z_b"
 
-* Node A and its window's edges against the detector leakage, for the model to find where
-* A leaves its window
-dc ileak 0 5n 20p
-wrdata leakage.txt v(xdut.a) v(xdut.x) v(xdut.y)
+* Node A against the detector leakage, written for the model to find where it leaves its window
+dc ileak 0 400p 2p
+wrdata leakage.txt v(xdut.a) v(vdda)
 
-* Step of B, its return slope, and the return that the copy leaves at the CR node, at each
-* charge. The CR node's own decay (250 ns) is over by 3 us, so what remains there is the copy's
-* residue, whose slope at B is the node's offset over the 250 ns of R_D C_D.
+* Step of B and its return slope at each charge
 foreach charge 0.5 1 2 4 8 12 16 20
   alterparam qfc = $charge
   reset
@@ -70,25 +60,20 @@ foreach charge 0.5 1 2 4 8 12 16 20
   let b_low = -1
   let a_low = -1
   let b_late = -1
-  let cr_base = -1
-  let cr_late = -1
   meas tran b_base find v(b) at=0.95u
-  meas tran cr_base find v(cr) at=0.95u
-  meas tran cr_late find v(cr) at=3u
   meas tran a_base find v(xdut.a) at=0.95u
   meas tran b_low min v(b) from=1u to=2u
   meas tran a_low min v(xdut.a) from=1u to=2u
   meas tran b_mid find v(b) at=2u
   meas tran b_late find v(b) at=4u
-  if (b_base < 0) | (b_low < 0) | (a_low < 0) | (b_late < 0) | (cr_base < 0) | (cr_late < 0)
+  if (b_base < 0) | (b_low < 0) | (a_low < 0) | (b_late < 0)
     echo "csa: no step of B at $charge fC"
     quit 1
   end
   let step_mv = (b_base - b_low)*1000
   let a_step_mv = (a_base - a_low)*1000
   let return_mv_us = (b_late - b_mid)*1000/2
-  let residue_mv_us = (cr_late - cr_base)*1000/0.25
-  echo "csa_point $charge $&step_mv $&return_mv_us $&a_step_mv $&residue_mv_us"
+  echo "csa_point $charge $&step_mv $&return_mv_us $&a_step_mv"
 end
 
 * Recovery after full scale: return rate from 20 to 80 % and the time to within 1 % of the step

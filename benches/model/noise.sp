@@ -1,7 +1,6 @@
 Jinpeak model: noise spectrum of the channel at the shaper output
 
 .include $ROOT/spice/jp_shaper.spice
-.include $ROOT/spice/jp_frontend.spice
 .include $ROOT/spice/jp_channel.spice
 
 * Supplies and reference
@@ -43,11 +42,11 @@ wrdata spectrum_10p inoise_spectrum
 alter cdet 5p
 echo "noise: $noise_uv uV rms at the shaper output"
 
-* Operating point: V_BL at 0.49 VDDA and the shaper output at V_BL
+* Operating point: V_BL and the shaper output at the baseline
 op
 let v_bl = v(xch.v_bl)
 let shaped_dc = v(xch.shaped)
-if (abs(v_bl - 0.49*v(vdda)) > 20m) | (abs(shaped_dc - v_bl) > 20m)
+if (abs(v_bl - 0.8) > 20m) | (abs(shaped_dc - v_bl) > 20m)
   echo "noise: operating point off its baseline, V_BL $&v_bl V, shaper $&shaped_dc V"
   quit 1
 end

@@ -1,4 +1,4 @@
-# Device list of jp_csa, drawn into xschem/jp_csa.sch by draw_jp_csa.py
+# Device list of jp_csa_margin, drawn into xschem/jp_csa_margin.sch by draw_jp_csa.py
 N_COPY = 68
 import os
 LS_L = float(os.environ.get('LS_L', 150))
