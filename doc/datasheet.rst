@@ -8,11 +8,10 @@ Design
 
 .. code-block:: text
 
-                              C_D    CR node   SK1               SK2
-    IN ──►[ jp_csa ]──► B ────||───────┬───►[ K1, 2 poles ]──►[ K2, 2 poles ]──┬──► shaped ──►[ jp_pdh_core + CH ]──► OUT ──► ADC (2 pF)
-      5 pF    │ PZ, the reset's copy ──┤ R_D                                    │                │ PEAK   ▲ GATE HOLD RESET ARM
-      detector                         └──── REF ◄──[ baseline holder ]◄────────┘                ▼        │
-    IREF ──►[ jp_bias + start-up ]──► bias currents, V_BL = 0.49 VDDA
+                 C_D            SK1               SK2
+    IN ──►[ jp_csa ]──► B ──||──┬──►[ K1, 2 poles ]──►[ K2, 2 poles ]──► shaped ──►[ jp_pdh_core + CH ]──► OUT ──► ADC (2 pF)
+      5 pF detector             R_D to V_BL                                              │ PEAK      ▲ GATE HOLD RESET ARM
+    IREF ──►[ jp_bias + start-up ]──► bias currents, V_BL, V_FB                          ▼           │
     CLK, RST_N, ENABLE, HOLD_CYCLES, WAKE_CYCLES ──►[ jp_ctrl ]──► PD, RESTORE, GATE, HOLD, RESET, ARM, VALID
 
 .. list-table::
@@ -22,11 +21,11 @@ Design
    * - Block
      - Function
    * - jp_csa
-     - Charge-sensitive amplifier: an lvt NMOS input with its source on VSSA, the detector's return, a cascoded PMOS load, and a PMOS follower to B, with the feedback capacitor split across both. A weak-inversion reset MOS carries the detector leakage and a small fixed bias current, and a copy of 68 units of it, driven from its own gate and source, returns the same current shape into the shaper's CR node (PZ), which cancels the amplifier's decay there. In power-down a switch holds IN at VSSA. A positive charge steps B down by Q/Cf.
+     - Charge-sensitive amplifier: a cascode gain stage with a source-follower level shifter, the feedback capacitor split across both, and a continuous subthreshold MOS feedback that discharges it at about 100 pA less the detector leakage. A positive charge steps B down by Q/Cf.
    * - jp_shaper
-     - CR differentiator and two Sallen-Key low-pass stages on jp_ota, with coincident pole pairs (tau = 250 ns), so that the pulse peaks 1 us after the charge. The stages carry a gain of about 6 and do not invert. A slow baseline holder senses the output against V_BL and drives REF, the far end of R_D and of both gain dividers, so the baseline sits at V_BL whatever the OTAs' offsets and the copy's DC current.
+     - CR differentiator and two Sallen-Key low-pass stages on jp_ota, with coincident pole pairs (tau = 250 ns), so that the pulse peaks 1 us after the charge. The stages carry a gain of about 6 and do not invert.
    * - jp_bias
-     - Bias currents from the 10 uA reference and the baseline V_BL, 0.49 VDDA from a ratio of two poly resistors that is opened in power-down, with a start-up circuit.
+     - Bias currents from the 10 uA reference, the baseline V_BL (about 0.80 V) and the feedback bias, with a start-up circuit.
    * - jp_pdh_core
      - Peak detect and hold with its 2.25 pF hold capacitor CH. In track the amplifier charges CH through a one-way sink, and in hold the same amplifier buffers CH onto OUT, so its offset cancels. PEAK goes high when the sink stops conducting after the peak.
    * - jp_ctrl

@@ -170,3 +170,83 @@ The channel as first built, every row met at tt, ss and ff on the schematic, was
      - medium
      - The budget is 0.4 uA analog, 0.7 uA clock path and 0.8 uA controller, with the clock-gate cell driven straight from CLK.
      - row pd_current, power bench with the routed controller at transistor level: at ff, 1.98 V, 85 C the analog part draws 0.36 uA, the clock-gate cell 0.57 uA and the rest of the controller 0.03 uA, 0.96 uA in all. The flow stops if any cell is placed between the CLK pin and the clock-gate cell
+
+Review of the signed-off channel
+--------------------------------
+
+The channel with its core drawn and extracted was reviewed again by running cases outside its benches, where a detector system meets it. Each finding became a row of the project's configuration, which judges the front end with margin (jp_csa_margin, jp_shaper_margin, jp_bias_margin) by its own benches while the channel keeps its PMOS-input front end. The figures in the last column come from the runs named there, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VDDA ripple reached the shaper output amplified 193 times at 300 kHz, because the PMOS input's source sat on VDDA while the detector holds IN to VSSA, so 1 uV of in-band ripple counted as about 47 e.
+     - high
+     - The input is an lvt NMOS with its source on VSSA, the detector's return, and the load's gate bias follows VDDA through cascoded mirrors and RC filters to VDDA.
+     - row supply_rejection, supply_rejection bench: 32.9 e per mV at tt on the front end with margin (signoff sim, schematic, before CI); the channel still has the PMOS input
+   * - S2
+     - The input device made 13 % of the output noise power at tt. The amplifier's NMOS sink, the gain booster, the bias block and the Sallen-Key stages made the rest.
+     - high
+     - A split PMOS source and a cascoded load that carry little noise current, RC filters on every bias gate of the amplifier, V_BL and the holder's inputs filtered, and a 5 MHz filter at the shaper output.
+     - rows enc_all and input_share (stretch), noise bench: 207, 227 and 265 e at ss, tt and ff with the front end with margin in the channel, its input device 16 to 30 % of the noise power (scratch runs); the channel as it is stays at 294 to 367 e, listed in signoff/pending
+   * - S3
+     - Node A left its window at 65 pA of leakage in 3 of 30 samples at ss, 85 C, because the feedback MOS saturated at its replica current.
+     - high
+     - A weak-inversion reset whose current follows the leakage, with a fixed bias current for an operating point at no leakage, and its pole cancelled by a 68-unit copy into the CR node.
+     - rows leak_window, leak_window_ff and leak_gain: node A 94 to 134 mV inside its window at ss and ff on the front end with margin (nominal runs before CI); leak_gain +0.89 to +1.08 %, listed in signoff/pending
+   * - S4
+     - Eight 20 fC pulses at 10 kHz fell to 17 % of the first by the fifth.
+     - medium
+     - The same reset, and a slew-limited baseline holder.
+     - rows rate and rate_baseline, rate bench: eighth pulse within 0.003 % of the first, baseline 0.95 mV at tt on the front end with margin (before CI)
+   * - S5
+     - At ss with resistors and capacitors low, -20 C, 1.62 V, V_BL was 0.635 V and a 20 fC pulse reached 0.114 V. Over 30 samples at ss the OTAs' offsets moved the baseline by -62 to +69 mV.
+     - high
+     - V_BL is 0.49 VDDA from a ratio of poly resistors, and the baseline holder removes the OTAs' offsets and the copy's DC current.
+     - row floor_margin with samples, and floor_margin and shaper_inl at the crossings in signoff/crossings.toml: floor margin 64 and 70 mV at the two crossings, shaper INL -0.45 and -0.26 % there (signoff run of crossings.toml before CI); at ss itself the INL misses, listed in signoff/pending
+
+Review of the margin plan
+-------------------------
+
+The plan of the front end with margin and of the two modes was read by hand and against the kit's model cards before design. The fixes below are in the front end with margin; the sign stage of M1 and the per-mode wake-up of M4 come with the modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A pole-zero copy driven from B, or after the sign stage, sees the wrong signal, which leaves the 20 fC peak 17 % to 70 % low.
+     - high
+     - The copy sits inside jp_csa, its gate and source on the feedback MOS's own nodes, its drains on PZ into the CR node. The sign stage comes after the CR node with the negative-charge mode.
+     - rows shaper_inl and leak_gain; the planted fault that ties the copy's sources to B is caught by shaper_inl in signoff/crossings.toml: with the copy's sources on B the INL was -3.95 % and leak_gain -7.7 % at tt (scratch run); that slip is not a planted fault, because shaper_inl already misses at ss
+   * - M2
+     - The copy's DC current, N times the leakage, returns through R_D and moves the output by about 33 mV at 1 nA.
+     - high
+     - The baseline holder drives the far end of R_D and of the gain dividers. The reset's fixed bias current is fed back into the CR node by a matched source, so only the leakage's part reaches R_D.
+     - row floor_margin at 1 nA, rate_baseline: the copy's share of the bias current moved REF 16 mV from V_BL at tt without the matched return and 3.9 mV with it (scratch .op)
+   * - M3
+     - A threshold difference between the feedback MOS and the copy is a current error of dVt/(n U_T), which sets INL and a gain change with leakage.
+     - high
+     - The feedback MOS and the 68 copy units are equal devices (1.5/6) drawn side by side. Their area is held small, because the reset MOS's drain-source transcapacitance (about 1.1 fF per um2) loads IN and made the reset loop oscillate with a larger device.
+     - rows shaper_inl and leak_gain with 30 samples at ss, -20 and 85 C: listed in signoff/pending for the tail of the pulse, which hides the copy's mismatch for now
+   * - M4
+     - In power-down the leakage carries IN to a junction beyond a rail.
+     - high
+     - In jp_csa_margin a long, narrow NMOS switch (0.42/4) holds IN at VSSA in power-down; its off-state leakage is 1.9 pA at ff, 85 C (scratch .op).
+     - rows wakeup and wake_recovery, whose benches start with IN at VSSA: the channel keeps the PMOS-input front end, whose IN rises a junction drop above VDDA in power-down; jp_csa_margin holds IN at VSSA, but the channel does not use it yet (front_end_in_channel in signoff/pending)
+   * - M5
+     - A PMOS input on a rail filtered from VDDA cannot meet supply rejection, wake-up and headroom together.
+     - medium
+     - The filtered rail was dropped for an NMOS input on VSSA (Design failures, "Input device of the front end").
+     - rows supply_rejection, enc_all, leak_window: as S1 to S3

@@ -3,15 +3,14 @@
 Jinpeak is one readout channel of a germanium strip-detector spectroscopy chip, built as a SKY130 hard macro. It integrates the charge of one strip in a charge-sensitive amplifier, shapes it into a CR-RC^4 semi-gaussian pulse of 1 us peaking time, and holds the pulse's peak on a MIM capacitor in a Kruiskamp-Leenaerts peak detect and hold, where the chip's ADC samples it. A SystemVerilog controller sequences track, hold and reset from the peak flag and powers the channel down between acquisitions.
 
 ```
-                          C_D    CR node   SK1               SK2
- IN ──►[ jp_csa ]──► B ────||───────┬───►[ K1, 2 poles ]──►[ K2, 2 poles ]──┬──► shaped ──►[ jp_pdh_core + CH ]──► OUT ──► ADC (2 pF)
-   5 pF   │ PZ, the reset's copy ───┤ R_D                                    │                 │ PEAK     ▲ GATE HOLD RESET ARM
-   detector                         └──── REF ◄──[ baseline holder ]◄────────┘                 ▼          │
- IREF ──►[ jp_bias + start-up ]──► IB_*, V_BL = 0.49 VDDA
- CLK, RST_N, ENABLE, HOLD_CYCLES, WAKE_CYCLES ──►[ jp_ctrl ]──► PD, RESTORE, GATE, HOLD, RESET, ARM, VALID
+              C_D            SK1               SK2
+ IN ──►[ jp_csa ]──► B ──||──┬──►[ K1, 2 poles ]──►[ K2, 2 poles ]──► shaped ──►[ jp_pdh_core + CH ]──► OUT ──► ADC (2 pF)
+   5 pF detector             R_D to V_BL                                              │ PEAK      ▲ GATE HOLD RESET
+ IREF ──►[ jp_bias + start-up ]──► IB_*, V_BL, V_FB                                   ▼           │
+ CLK, RST_N, ENABLE, HOLD_CYCLES, WAKE_CYCLES ──►[ jp_ctrl ]──► PD, RESTORE, GATE, HOLD, RESET, VALID
 ```
 
-The charge amplifier's input is an lvt NMOS with its source on VSSA, the node that the detector returns to, so supply ripple is not a gate-source voltage of the input. A positive input charge steps B down by Q/Cf. A weak-inversion reset MOS carries the detector leakage, and a copy of it, 68 units driven from its own gate and source, sends the same current shape into the shaper's CR node (PZ), which cancels the amplifier's decay there. The CR differentiator and both Sallen-Key stages do not invert, so the shaper output falls from its baseline V_BL (0.49 VDDA), and OUT holds its minimum. A slow baseline holder keeps the shaper's baseline at V_BL whatever the OTAs' offsets and the copy's DC current. The gain is 25 mV/fC at the typical corner, and 20 fC is full scale.
+A positive input charge steps the amplifier output B down by Q/Cf. The CR differentiator and both Sallen-Key stages do not invert, so the shaper output falls from its baseline V_BL (0.80 V), and OUT holds its minimum. The gain is 25 mV/fC at the typical corner, and 20 fC is full scale.
 
 The [datasheet](doc/datasheet.rst) is the user guide: pins, operation and timing, every figure at the three corners, the noise and line width, the rate and leakage limits, and what is not characterised.
 
@@ -56,6 +55,23 @@ The table below is from `.ci/run` on a clean clone of commit 82bc43e on 2026-12-
 pd_current and active_power add the VDDA current of the channel, driven through the controller's pin buffers by the controller's fixed sequence (checked against the RTL counts), to the VDDD current of the routed controller at transistor level in a run of its own (see "Controller implementation"). The tt column of these two rows is printed by the bench and not bound.
 
 The planted faults were all caught: the second Sallen-Key stage's divider on its input by gain_typical (20.34 mV/fC at tt), the blanking test one clock late in the controller by logic (724 failures), the amplifier's feedback capacitor drawn 3.0 um square by model_own_gain (38.3 to 53.8 mV/fC), and the core's layout fault by LVS.
+
+### Front end with margin
+
+A second front end, built for margin where a detector system meets the channel, is characterised beside the channel but not yet used by it, because it misses the wake-up row (see below). Its charge amplifier jp_csa_margin has an lvt NMOS input (800/0.5, 180 uA) with its source on VSSA, the node that the detector returns to, so supply ripple is not a gate-source voltage of the input. A split PMOS source and a cascoded load carry little noise current, and every bias gate of the amplifier is RC-filtered. A weak-inversion reset MOS carries the detector leakage with a small fixed bias current, and 68 equal units driven from its own gate and source send the same current into the shaper's CR node (PZ), which cancels the amplifier's decay there. Another 68 units matched to the bias source return the copy's share of the bias current into the same node, so only the leakage's share reaches R_D. In power-down a long narrow switch holds IN at VSSA. jp_shaper_margin adds a baseline holder that senses the output against V_BL and drives REF, the far end of R_D and of both gain dividers. Its loop crosses near 300 Hz and is slew-limited, with a gain-one stage that runs it near 9 kHz for a window after power-down release. jp_bias_margin sets V_BL to 0.49 VDDA by a ratio of two poly resistors, opened in power-down. The ports of jp_csa_margin are VDDA, VSSA, IN, B, PZ, RESTORE, PD, POL and IB. POL is not used yet.
+
+These rows of signoff/jinpeak.toml judge it with its own benches, and signoff/crossings.toml runs floor_margin and shaper_inl at two crossed corners:
+
+| Row | Limit | Bench | What it runs |
+|---|---|---|---|
+| supply_rejection | at most 250 e per mV | supply_rejection | largest v(shaped)/v(VDDA) from 1 kHz to 10 MHz, times 6242 e/fC, over the shaper's peak per fC |
+| leak_window, leak_window_ff | at least 0 mV | leak_window | node A's distance inside its window at 0, 50 pA and 1 nA, with positive charge, 30 samples at ss (-20 and 85 C) and at ff; the window keeps the input cascode 0.15 V above its source X after A's 20 fC fall and A 0.2 V below the load cascode's source Y |
+| leak_gain | within +/-1 % | front_end | the 10 fC amplitude at 1 nA against 50 pA, 30 samples at ss, -20 and 85 C |
+| shaper_inl | within +/-0.5 % of full scale | front_end | the shaper's peak at eight charges in rising order, 3.5 us apart, 30 samples at ss, -20 and 85 C |
+| floor_margin | at least 50 mV | front_end | the shaper's lowest level at 20 fC and 1 nA above the peak detector's lowest linear input, 0.17 V, 30 samples at ss, -20 and 85 C |
+| rate, rate_baseline | within +/-1 %, within +/-1 mV | rate | the eighth of eight 20 fC pulses at 20 kHz against the first, and the baseline before it |
+
+The noise bench's rows enc_all (at most 300 e at every corner) and input_share (stretch, at least half) judge the channel, whose front end is still the PMOS-input one, so enc_all misses at ff and is listed in `signoff/pending`. The planted fault of the front end with margin, its level-shift resistor drawn 490 um long in place of 150 um, lifts node A out of its window and is caught by leak_window.
 
 ### Peak detect and hold core layout
 
@@ -162,8 +178,8 @@ flow/jp_ctrl.sh runs the controller through the kit's stock OpenROAD flow on sky
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells jp_csa, jp_ota, jp_bias and jp_pdh_core, with symbols |
-| spice/ | levels above the leaves: jp_shaper with its baseline holder, jp_frontend (bias, amplifier and shaper), jp_channel, and jp_ctrl_io (the controller under d_cosim with its kit buffers) |
+| xschem/ | leaf cells jp_csa, jp_ota, jp_bias and jp_pdh_core of the channel, and jp_csa_margin and jp_bias_margin of the front end with margin, with symbols; xschem/generate/ draws jp_csa_margin from its device list |
+| spice/ | levels above the leaves: jp_shaper, jp_channel, jp_ctrl_io (the controller under d_cosim with its kit buffers), and jp_shaper_margin with its baseline holder and jp_frontend_margin (bias, amplifier and shaper) of the front end with margin |
 | rtl/ | the controller jp_ctrl |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | benches/ | one ngspice deck per bench of the specification's rows, and the controller's Icarus bench with its reference model in benches/logic/ |
