@@ -229,7 +229,7 @@ The plan of the front end with margin and of the two modes was read by hand and 
      - A pole-zero copy driven from B, or after the sign stage, sees the wrong signal, which leaves the 20 fC peak 17 % to 70 % low.
      - high
      - The copy sits inside jp_csa, its gate and source on the feedback MOS's own nodes, its drains on PZ into the CR node. The sign stage comes after the CR node with the negative-charge mode.
-     - rows shaper_inl and leak_gain; the planted fault that ties the copy's sources to B is caught by shaper_inl in signoff/crossings.toml: with the copy's sources on B the INL was -3.95 % and leak_gain -7.7 % at tt (scratch run); that slip is not a planted fault, because shaper_inl already misses at ss
+     - rows shaper_inl and leak_gain: with the copy's sources on B the INL was -3.95 % and leak_gain -7.7 % at tt (scratch run); that slip is not a planted fault, because shaper_inl already misses at ss
    * - M2
      - The copy's DC current, N times the leakage, returns through R_D and moves the output by about 33 mV at 1 nA.
      - high
