@@ -163,3 +163,54 @@ The operating_point bench was run with 30 fixed-seed mismatch samples at ss and 
      - 968 to 1012 mV
 
 The baseline moves by up to 69 mV from V_BL with the two OTAs' offsets. The peak detector's reset joins CH to the actual baseline, so the offset itself does not reach the held value, but it takes the same amount off the range at the low end. At ss, some samples put node A up to 49 mV below the 0.83 V that leaves room for a 20 fC swing above the sink cascode's floor. That came from the feedback MOS saturating under the detector's leakage, which was repaired later (Design failures, "Feedback saturation under leakage in mismatch samples"). After the repair the same bench with 30 samples gave node A 0.890 to 0.901 V at ss, -20 C (60 to 71 mV above 0.83 V) and 1.001 to 1.040 V at ss, 85 C (171 mV or more), on the schematic. The baseline's offset is unchanged and stays listed in signoff/pending.
+
+Front end with margin
+---------------------
+
+The front end with margin (jp_csa_margin, jp_shaper_margin and jp_bias_margin) sets V_BL to 0.49 VDDA by a ratio of two poly resistors, so V_BL follows the supply but not the resistor corner. Its shaper's lowest level at 20 fC was run at the sign-off corners and at the crossings in scratch decks of the bias block, the shaper and a step of B through the amplifier's output impedance, together with the peak detector's lowest linear input, the level below which the core's held value leaves its straight line by 1 mV in a ramp-and-hold sweep of jp_pdh_core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_BL
+     - Lowest level at 20 fC
+     - Peak detector's lowest linear input
+     - Sallen-Key tail headroom
+   * - tt
+     - 0.885 V
+     - 0.369 V
+     - 0.13 V
+     - 534 mV
+   * - ss, -20 C, 1.62 V
+     - 0.794 V
+     - 0.353 V
+     - 0.12 V
+     - 262 mV
+   * - ff, 85 C, 1.98 V
+     - 0.974 V
+     - 0.381 V
+     - 0.15 V
+     - 824 mV
+   * - ss, resistors and capacitors low, -20 C, 1.62 V
+     - 0.790 V
+     - 0.243 V
+     - 0.11 V
+     - 265 mV
+   * - ff, 85 C, 1.62 V
+     - 0.793 V
+     - 0.214 V
+     - 0.15 V
+     - 639 mV
+   * - ss, 85 C, 1.62 V
+     - 0.795 V
+     - 0.352 V
+     - 0.17 V
+     - 459 mV
+   * - ff, -20 C, 1.98 V
+     - 0.975 V
+     - 0.375 V
+     - 0.11 V
+     - 624 mV
+
+The floor_margin row holds the lowest level against 0.17 V, the highest of these inputs. The two crossings with the least margin, ss with the passives low at -20 C and ff at 85 C, both at 1.62 V, are corners of signoff/crossings.toml, where the front_end bench with the amplifier at 1 nA gives a floor margin of 70 and 64 mV and a shaper INL of -0.45 % and -0.26 % (``signoff run signoff/crossings.toml`` before CI). The other crossings of the tables above were not run with the front end with margin, because the channel still uses the PMOS-input front end, whose crossings are the ones recorded above.
