@@ -82,7 +82,7 @@ Figures of the front end with margin from `signoff sim` runs of commit 0393c3b's
 | floor_margin (mV) | | 190 | 189 | | 70, 64 |
 | rate (%), rate_baseline (mV) | 0.003, 0.95 | 0.003, 0.95 | 0.014, 0.64 | | |
 
-The crossings are ss with resistors and capacitors low and ff at 85 C, both at 1.62 V and -20 C or 85 C. With the front end with margin in the channel, scratch noise runs gave an ENC of 227, 207 and 265 e at tt, ss and ff, with the input device at 16 to 30 % of the noise power.
+The crossings are ss with resistors and capacitors low at -20 C, and ff at 85 C, both at 1.62 V. With the front end with margin in the channel, scratch noise runs gave an ENC of 227, 207 and 265 e at tt, ss and ff, with the input device at 16 to 30 % of the noise power.
 
 The noise bench's rows enc_all (at most 300 e at every corner) and input_share (stretch, at least half) judge the channel, whose front end is still the PMOS-input one, so enc_all misses at ff and is listed in `signoff/pending`. The planted fault of the front end with margin, its level-shift resistor drawn 490 um long in place of 150 um, lifts node A out of its window and is caught by leak_window.
 
