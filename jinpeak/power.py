@@ -2,6 +2,7 @@
 
 import sys
 
+from jinpeak import runlog
 from jinpeak.runlog import one_figure
 from jinpeak.runlog import read_figures as read_log
 from jinpeak.wakeup import read_parameters
@@ -23,15 +24,7 @@ def read_figures(path):
 
 def read_sequence(path):
     """The edge times of the channel run's controller sequence, in ns, by name."""
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields[:1] == ["power_sequence"]:
-                rows.append(fields[1:])
-    if len(rows) != 1 or len(rows[0]) != len(SEQUENCE):
-        raise ValueError(f"expected one power_sequence of {len(SEQUENCE)} times")
-    return {name: float(value) * 1e9 for name, value in zip(SEQUENCE, rows[0])}
+    return runlog.read_edges(path, "power_sequence", SEQUENCE)
 
 
 def sequence_errors(edges, parameters):

@@ -24,6 +24,19 @@ def one_figure(figures, name):
     return values[0]
 
 
+def read_edges(path, key, names):
+    """The one 'key t1 t2 ...' line of a run log, in ns, by the given edge names."""
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:1] == [key]:
+                rows.append(fields[1:])
+    if len(rows) != 1 or len(rows[0]) != len(names):
+        raise ValueError(f"expected one {key} of {len(names)} times")
+    return {name: float(value) * 1e9 for name, value in zip(names, rows[0])}
+
+
 def check_operating_points(path):
     """Fail when ngspice fell back to a transient operating point, or the log is empty."""
     with open(path) as handle:

@@ -21,15 +21,7 @@ def read_figures(path):
 
 def read_sequence(path):
     """The edge times of the bench's controller sequence, in ns, by name."""
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields[:1] == ["threshold_sequence"]:
-                rows.append(fields[1:])
-    if len(rows) != 1 or len(rows[0]) != len(SEQUENCE):
-        raise ValueError(f"expected one threshold_sequence of {len(SEQUENCE)} times")
-    return {name: float(value) * 1e9 for name, value in zip(SEQUENCE, rows[0])}
+    return runlog.read_edges(path, "threshold_sequence", SEQUENCE)
 
 
 def clamp(value, low, high):
