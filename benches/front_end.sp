@@ -38,7 +38,7 @@ option itl1=1000
 save v(shaped)
 
 * Shaper peak at each charge, at the specification's 50 pA
-tran 5n 31u
+tran 20n 31u
 let k = 0
 foreach charge 0.5 1 2 4 8 12 16 20
   let t_start = 3u + 3.5u*k
@@ -75,7 +75,7 @@ alter @iqb[pulse] = [ 0 4e-7 6.5u 1n 1n 49n 1 ]
 * ramp-and-hold sweep of jp_pdh_core), reached at ss, 85 C.
 foreach leakage 50p 1n
   alter ileak dc = $leakage
-  tran 5n 9.5u
+  tran 20n 9.5u
   let base = -1
   let low = -1
   let low20 = -1

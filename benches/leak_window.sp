@@ -32,13 +32,13 @@ option itl1=1000
 save v(vdda) v(xcsa.a) v(xcsa.x) v(xcsa.y)
 
 * Swing of A at 20 fC, from the operating point at 50 pA
-tran 5n 3u
+tran 20n 3u
 let a_base = -1
 let a_low = -1
 meas tran a_base find v(xcsa.a) at=0.95u
 meas tran a_low min v(xcsa.a) from=1u to=3u
-if (a_base < 0) | (a_low < 0) | (a_base - a_low < 0.2)
-  echo "leak_window: no swing of A at 20 fC"
+if (a_base < 0) | (a_low < 0)
+  echo "leak_window: no transient of A"
   quit 1
 end
 let swing = a_base - a_low
@@ -47,10 +47,18 @@ let supply = v(vdda)[0]
 set supply = $&supply
 echo "leak_window: A swings $&swing V at 20 fC"
 
-* The window: the input cascode keeps 0.15 V above its source X and the load cascode
-* 0.2 V below its source Y, with room for the 20 fC swing on the side that it goes to
+* An A that moves less than 0.2 V at 20 fC is pinned outside its window, so the figure then
+* counts how far short of 0.2 V it moves.
 set worst0 = 1e3
 set worst1 = 1e3
+if $swing < 0.2
+  let short = ($swing - 0.2)*1000
+  set worst0 = $&short
+  echo "leak_window: A is pinned, $&short mV short of a 0.2 V swing"
+end
+
+* The window: the input cascode keeps 0.15 V above its source X and the load cascode
+* 0.2 V below its source Y, with room for the 20 fC swing on the side that it goes to
 foreach pol 0 1
   let pol_v = $pol*$supply
   alter vpol dc = $&pol_v
@@ -79,6 +87,7 @@ foreach pol 0 1
     destroy
   end
 end
+
 * The positive-charge mode is judged; the negative-charge mode's operating point is printed
 echo "window_mv = $worst0"
 echo "window_pol1_mv = $worst1"

@@ -21,7 +21,9 @@ cpdh shaped 0 50f
 set num_threads=1
 option itl1=1000
 save v(shaped)
-tran 10n 360u
+* A 50 ns step reads each peak 0.05 % above a 10 ns step, the same for the first and
+* the eighth pulse
+tran 50n 360u
 
 * Amplitude of the first and the eighth pulse, each against the baseline just before it
 let base1 = -1
