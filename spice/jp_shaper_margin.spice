@@ -7,8 +7,86 @@
 * bandwidth, fitted in ac at tt. OTA_OUT and OUT are separate ports only so
 * that a testbench can break the loop between them; jp_shaper_margin ties them.
 .subckt jp_shaper_margin_sk1 VDDA VSSA IN CR OTA_OUT OUT REF PD IB
-xcd CR IN sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1
-xrd CR REF VSSA sky130_fd_pr__res_high_po W=0.69 L=175.55 mult=1 m=1
+* C_D is 76 units of the size of the amplifier's Cfb, so that C_D/Cf, which
+* the count of the reset's copy must equal, holds at every cap corner. A single
+* large C_D moved 7 % against Cf between the corners through the edge term.
+xcd1 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd2 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd3 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd4 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd5 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd6 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd7 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd8 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd9 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd10 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd11 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd12 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd13 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd14 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd15 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd16 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd17 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd18 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd19 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd20 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd21 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd22 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd23 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd24 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd25 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd26 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd27 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd28 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd29 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd30 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd31 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd32 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd33 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd34 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd35 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd36 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd37 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd38 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd39 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd40 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd41 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd42 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd43 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd44 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd45 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd46 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd47 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd48 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd49 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd50 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd51 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd52 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd53 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd54 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd55 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd56 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd57 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd58 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd59 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd60 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd61 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd62 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd63 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd64 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd65 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd66 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd67 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd68 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd69 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd70 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd71 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd72 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd73 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd74 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd75 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xcd76 CR IN sky130_fd_pr__cap_mim_m3_1 W=4.28 L=4.28 MF=1 m=1
+xrd CR REF VSSA sky130_fd_pr__res_high_po W=0.69 L=176.5 mult=1 m=1
 xr1 CR mid VSSA sky130_fd_pr__res_high_po W=0.69 L=269.98 mult=1 m=1
 xr2 mid inp VSSA sky130_fd_pr__res_high_po W=0.69 L=104.89 mult=1 m=1
 xc1 mid OUT sky130_fd_pr__cap_mim_m3_1 W=31.43 L=31.43 MF=1 m=1

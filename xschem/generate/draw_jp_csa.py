@@ -18,7 +18,7 @@ SECTIONS = [
     ('feedback capacitors and follower', ['Cfa', 'Cfb', 'Mf', 'Mfs']),
     ('gate of the reset', ['Msrp', 'Rsr'] + UNITS('Mp0r') + ['Ch', 'Mgr', 'Mgr2', 'Mgr2sw', 'Mgr2sw2', 'Mgf', 'Mgs', 'Mhpd', 'Mgpd']),
     ('feedback MOS and its copy', ['Mfb'] + UNITS('Mfbr') + ['Mgbsw', 'Mgboff'] + ['Mz%d' % (i + 1) for i in range(dv.N_COPY)]
-     + ['Mpz%d' % (i + 1) for i in range(dv.N_COPY)]),
+     + ['Mzc', 'Mzr', 'M1r', 'Mcr', 'Czc', 'Mzcpd'] + ['Mpz%d' % (i + 1) for i in range(dv.N_COPY)]),
     ('level shift from B to S', ['Mss', 'Mspd', 'Msrp2', 'Mdr', 'Rsr2', 'Mclp', 'Mclpsw', 'Mlf', 'Cfl', 'Cfc', 'Rlp', 'Mlsw', 'Msf', 'Mfpd', 'Rls', 'Mld']
      + UNITS('Mld2_') + ['Mld2sw', 'Rls2', 'Mrl2sw'] + UNITS('Msf2_') + ['Msf2sw']),
 ]
@@ -67,8 +67,13 @@ REASON = {
     'Mfb': 'feedback MOS, 1.5/6:\narea against its\ntranscapacitance at IN',
     'Mfbr1': '3 units beside Mfb in RESTORE:\nwith I0 x 4, four times the\nreset gm at the same G and S',
     'Mgbsw': 'RESTORE: G to Mfbr', 'Mgboff': 'Mfbr off',
-    'Mz1': 'copy: 68 units equal to Mfb,\nN near C_D/Cf, set by the tail\nof the CR node, drains to PZ',
-    'Mpz1': "68 units equal to Mp0: return\nthe copy's share of I0 into PZ,\nso only the leakage's reaches R_D",
+    'Mz1': 'copy: %d units equal to Mfb,\nN = C_D/Cf, drains to ZD' % dv.N_COPY,
+    'Mzc': 'cascode: ZD sits at the level\nof IN, so the copy has the Vds\nof Mfb (its current moves 0.2 %\nper 10 mV of drain voltage)',
+    'Mzr': '0.25 uA into the replica',
+    'M1r': 'lvt, density of M1:\nZR is the level of IN',
+    'Mcr': 'five times Mzc: density of Mzc\nat 50 nA, so ZD = ZR',
+    'Czc': '0.2 pF on VZC', 'Mzcpd': 'PD: VZC low',
+    'Mpz1': "%d units equal to Mp0: return\nthe copy's share of I0 into PZ,\nso only the leakage's reaches R_D" % dv.N_COPY,
     'Mss': '1 uA sink of S: holds the\ncopy current of 1.4 nA x 68\nand caps each unit near 14 nA',
     'Mspd': 'PD: S low', 'Msrp2': '1 uA, as Msrp', 'Mdr': 'SR2 + Vgs of Mlf at 1 uA', 'Rsr2': 'copy of Rsr',
     'Mclp': 'floor of S at SR in RESTORE:\nthe reset draws at most\nabout 12 x I0 while B is low,\nso B does not overshoot',

@@ -1,6 +1,6 @@
 # Device list of jp_csa_margin, drawn into xschem/jp_csa_margin.sch by draw_jp_csa.py
-N_COPY = 68
 import os
+N_COPY = int(os.environ.get('N_COPY', 66))
 LS_L = float(os.environ.get('LS_L', 150))
 LP_L = float(os.environ.get('LP_L', 360))
 CF_W = float(os.environ.get('CF_W', 47.4))
@@ -28,6 +28,7 @@ BR_K = float(os.environ.get('BR_K', 13))
 LSK = float(os.environ.get('LSK', 10))
 CNB_W = float(os.environ.get('CNB_W', 20))
 LSW_W = float(os.environ.get('LSW_W', 1))
+ZC_W = float(os.environ.get('ZC_W', 2))
 
 def mos(name, model, d, g, s, b, W, L):
     return dict(kind='mos', name=name, model=model, pins=dict(D=d, G=g, S=s, B=b), W=W, L=L)
@@ -126,7 +127,12 @@ def devices(n_copy=N_COPY):
           mos('Mclpsw', N, 'VDDA', 'RESTORE', 'CLD', 'VSSA', 1, 0.15)]
     # feedback MOS and its copy
     d += [mos('Mfb', N, 'IN', 'G', 'S', 'VSSA', UW, UL)]
-    d += [mos('Mz%d' % (i + 1), N, 'PZ', 'G', 'S', 'VSSA', UW, UL) for i in range(n_copy)]
+    d += [mos('Mz%d' % (i + 1), N, 'ZD', 'G', 'S', 'VSSA', UW, UL) for i in range(n_copy)]
+    # cascode of the copy, its drains held at the level of IN
+    d += [mos('Mzc', N, 'PZ', 'VZC', 'ZD', 'VSSA', ZC_W, 1)]
+    d += [mos('Mzr', PL, 'VZC', 'IB', 'VDDA', 'VDDA', 0.5, 2), mos('Mcr', N, 'VZC', 'VZC', 'ZR', 'VSSA', ZC_W * 5, 1),
+          mos('M1r', NL, 'ZR', 'ZR', 'VSSA', 'VSSA', 1.1, 0.5), cap('Czc', 'VZC', 'VSSA', 10, 10),
+          mos('Mzcpd', N, 'VZC', 'PD', 'VSSA', 'VSSA', 0.5, 0.15)]
     # the copy's share of I0, returned into the CR node
     d += [mos('Mpz%d' % (i + 1), P, 'PZ', 'VGB', 'VDDA', 'VDDA', PU_W, PU_L) for i in range(n_copy)]
     return d
