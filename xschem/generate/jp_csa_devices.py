@@ -29,6 +29,7 @@ LSK = float(os.environ.get('LSK', 10))
 CNB_W = float(os.environ.get('CNB_W', 20))
 LSW_W = float(os.environ.get('LSW_W', 1))
 ZC_W = float(os.environ.get('ZC_W', 2))
+M1R_W = float(os.environ.get('M1R_W', 2.5))
 
 def mos(name, model, d, g, s, b, W, L):
     return dict(kind='mos', name=name, model=model, pins=dict(D=d, G=g, S=s, B=b), W=W, L=L)
@@ -131,7 +132,7 @@ def devices(n_copy=N_COPY):
     # cascode of the copy, its drains held at the level of IN
     d += [mos('Mzc', N, 'PZ', 'VZC', 'ZD', 'VSSA', ZC_W, 1)]
     d += [mos('Mzr', PL, 'VZC', 'IB', 'VDDA', 'VDDA', 0.5, 2), mos('Mcr', N, 'VZC', 'VZC', 'ZR', 'VSSA', ZC_W * 5, 1),
-          mos('M1r', NL, 'ZR', 'ZR', 'VSSA', 'VSSA', 1.1, 0.5), cap('Czc', 'VZC', 'VSSA', 10, 10),
+          mos('M1r', NL, 'ZR', 'ZR', 'VSSA', 'VSSA', M1R_W, 0.5), cap('Czc', 'VZC', 'VSSA', 10, 10),
           mos('Mzcpd', N, 'VZC', 'PD', 'VSSA', 'VSSA', 0.5, 0.15)]
     # the copy's share of I0, returned into the CR node
     d += [mos('Mpz%d' % (i + 1), P, 'PZ', 'VGB', 'VDDA', 'VDDA', PU_W, PU_L) for i in range(n_copy)]
