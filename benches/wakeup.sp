@@ -36,6 +36,9 @@ xio vddd 0 clk rst_n enable lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo l
 * PD is set too, because the controller's outputs are low in the operating point.
 .ic v(in)={vdd+0.5} v(xch.v_fb)=0 v(pd)={vdd}
 
+* Solve with KLU, which is faster on the channel and safe without a .noise
+.option klu
+
 .control
 set num_threads=1
 save out pd reset
