@@ -199,7 +199,7 @@ The channel with its core drawn and extracted was reviewed again by running case
      - Node A left its window at 65 pA of leakage in 3 of 30 samples at ss, 85 C, because the feedback MOS saturated at its replica current.
      - high
      - A weak-inversion reset whose current follows the leakage, with a fixed bias current for an operating point at no leakage, and its pole cancelled by a 68-unit copy into the CR node.
-     - rows leak_window, leak_window_ff and leak_gain: node A 94 to 134 mV inside its window at ss and ff on the front end with margin (nominal runs before CI); leak_gain +0.89 to +1.08 %, listed in signoff/pending
+     - rows leak_window, leak_window_ff and leak_gain: node A 94 to 134 mV inside its window at ss and ff on the front end with margin (nominal runs before CI); leak_gain -0.30 to +0.55 % over 30 samples at ss, -20 and 85 C after the copy's cascode (front_end bench, scratch run before CI)
    * - S4
      - Eight 20 fC pulses at 10 kHz fell to 17 % of the first by the fifth.
      - medium

@@ -192,7 +192,17 @@ With the front end with margin in the channel, the wakeup bench found OUT 130 mV
 Tail of the front end with margin
 ---------------------------------
 
-A 20 fC pulse of the front end with margin is -4.2 % of its peak 5 us after the charge at ss and -2.1 % at tt, and +0.3 % 20 us after it, where a CR-RC^4 pulse has fallen to 0.01 % (scratch runs). The tail comes from the amplifier's recovery, which the copy does not cancel in full (the reset's source follows B through a 2 us lag, and the copy's ratio was set on the first cut). Over eight charges 6 us apart in the order 10, 20, 0.5, 1, ... fC, the 0.5 fC pulse read 4.6 mV against about 10.4 mV. In rising order, 3.5 us apart, every charge reads within its line except for the tail of the one before it, and the shaper's INL is 0.87 % at ss, -20 C and 1.07 % at ss, 85 C (front_end bench), against the 0.5 % asked.
+A 20 fC pulse of the front end with margin was -4.2 % of its peak 5 us after the charge at ss and -2.1 % at tt, and +0.3 % 20 us after it, where a CR-RC^4 pulse has fallen to 0.01 % (scratch runs). Over eight charges 6 us apart in the order 10, 20, 0.5, 1, ... fC, the 0.5 fC pulse read 4.6 mV against about 10.4 mV. In rising order, 3.5 us apart, the shaper's INL was 0.87 % at ss, -20 C and 1.07 % at ss, 85 C (front_end bench), against the 0.5 % asked.
+
+Two ratio errors over-cancelled the amplifier's decay by about 10 % at ss. The copy's drains sat on the CR node (0.80 to 0.98 V) while the feedback MOS drains into IN (0.39 to 0.52 V), and a 1.5/6 device in weak inversion still gains about 0.2 % of current per 10 mV of drain voltage, so each copy unit carried 4 to 8 % more than the feedback MOS (ss to ff). And the MIM model widens every plate edge by 0.15 to 0.245 um, which weighs far more on Cfb (4.28 um square) than on one large C_D, so the best copy count was 64.2, 66.3 and 68.8 units at ss, tt and ff (scratch runs of the amplifier into a CR node held at a fixed voltage). The copy's drains now go through a cascode whose gate comes from replicas of the input device and of the cascode, which holds them within 40 mV of IN, and C_D is 76 units of Cfb's size with 66 copy units. The 20 fC tail 5 us after the charge is now -0.1 % at ss and +0.2 % at tt, and leak_gain is -0.30 to +0.55 % over 30 samples at ss, -20 and 85 C (front_end bench, schematic, scratch run before CI).
+
+The shaper's INL still misses at ss, at 0.27 to 0.86 % over those samples. At ss, with resistors and capacitors high, the shaper itself peaks at 1.31 to 1.39 us and is still at 6 to 9 % of its peak 3.4 us after a charge, so each charge rides on the one before. An ideal step at B through the shaper alone, superposed on the bench's eight charges, gives 0.45 to 0.67 % at ss and 0.07 % at tt. The bench's spacing stays as it is, so the row stays open.
+
+
+Bench time of the co-simulated benches
+--------------------------------------
+
+With the 20 MHz clock in the deck, ngspice sets four breakpoints a cycle and cuts its step after each, so pdh_error at tt takes about 16,000 time points and 52,000 Newton iterations whatever else happens, and KLU, a larger maximum step or an earlier stop save only 10 to 15 % there. A digital clock from a d_source file straight into d_cosim, and a triangle clock with 25 ns ramps, each made ngspice stop with time reversals in Icarus's VPI shim at tt, because d_cosim shortens the step after the controller's outputs change and the solver then backs up below the co-simulation's time. Edges of 20 ps with minbreak=50p raised the time points to 21,500 and doubled the run. A fixed PWL of the controller, as in the threshold bench, does not give the same figures in pdh_error, because the gate closes two to three clocks after PEAK returns and mismatch moves that return across clock edges. The wakeup bench now uses KLU (16 % faster, same figures), and the leak_window, front_end and rate benches run at 20 and 50 ns steps (figures within 0.05 % of the 5 and 10 ns steps).
 
 
 Threshold bench without the co-simulated controller

@@ -71,15 +71,15 @@ These rows of signoff/jinpeak.toml judge it with its own benches, and signoff/cr
 | floor_margin | at least 50 mV | front_end | the shaper's lowest level at 20 fC and 1 nA above the peak detector's lowest linear input, 0.17 V, 30 samples at ss, -20 and 85 C |
 | rate, rate_baseline | within +/-1 %, within +/-1 mV | rate | the eighth of eight 20 fC pulses at 20 kHz against the first, and the baseline before it |
 
-Figures of the front end with margin from `signoff sim` runs of commit 0393c3b's benches (schematic, nominal, no mismatch samples) made before its CI run, and from `signoff run signoff/crossings.toml`:
+Figures of the front end with margin from `signoff sim` runs (schematic, nominal, no mismatch samples) made before CI: supply_rejection, leak_window and floor_margin at ss on commit 0393c3b's cells, and leak_gain, shaper_inl and the crossings after the copy's cascode and the unit C_D (scratch runs of the front_end bench and of `signoff sim signoff/crossings.toml front_end`). CI was not rerun on the cells with the cascode:
 
 | Row | tt | ss, -20 C | ss, 85 C | ff | Crossings |
 |---|---|---|---|---|---|
 | supply_rejection (e per mV) | 32.9 | | | | |
 | leak_window (mV) | | 101 | 95 | 134 | |
-| leak_gain (%) | | +1.08 | +0.89 | | +0.45, +0.84 |
-| shaper_inl (% of full scale) | | +0.87 | +1.07 | | -0.45, -0.26 |
-| floor_margin (mV) | | 190 | 189 | | 70, 64 |
+| leak_gain (%) | | +0.27 | +0.02 | | -0.37, -0.41 |
+| shaper_inl (% of full scale) | | +0.47 | +0.73 | | -0.30, -0.13 |
+| floor_margin (mV) | | 190 | 189 | | 85.9, 83.2 |
 | rate (%), rate_baseline (mV) | 0.003, 0.95 | 0.003, 0.95 | 0.014, 0.64 | | |
 
 The crossings are ss with resistors and capacitors low at -20 C, and ff at 85 C, both at 1.62 V. With the front end with margin in the channel, scratch noise runs gave an ENC of 227, 207 and 265 e at tt, ss and ff, with the input device at 16 to 30 % of the noise power.
