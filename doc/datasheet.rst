@@ -429,4 +429,5 @@ The following are not characterised:
 - The controller's routed layout is not extracted. Its netlist runs at transistor level in the power bench without wiring parasitics.
 - Pile-up and overload. Figures are taken on isolated pulses, and the rate limit comes from the model.
 - Mismatch of the gain, the INL and the noise. Mismatch samples were run for the held error, the arming threshold and the operating point only.
+- Skewed process corners. At slow NMOS with fast PMOS, -20 C and 1.62 V the charge amplifier fails to return from power-down, and no pulse is held.
 - Negative input charge, and the second peaking time. Both are later modes.
